@@ -1,0 +1,116 @@
+Design review findings
+======================
+
+This table holds every finding of the reviews of the knit-slice plan, with its severity, the fix that the plan took or the reason for none, and what covers it. Where the covering test or run does not exist yet, the finding waits under the named row key of ``signoff/pending``, which CI prints, and it is not covered until that row is gone.
+
+Severity is serious when a check that passes would let a wrong or slow part through, and minor when the plan would fail loudly or cost time.
+
+First review
+------------
+
+The first review read the requirements and the first plan and backed its findings with ngspice runs on stand-in circuits, so its figures show the mechanism and not the project's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - R1
+     - serious
+     - A pass output that drives the next pass input, as in a carry ripple, is slower than the sum of the ramp-driven stage delays. Six stages took 372 ps against 134 ps summed at typical, so OpenSTA can be low by up to 2.8 times while every cell passes its arcs.
+     - The chain bench measures the error against pass depth at every corner before mult8 is drawn, and the pass depth is set from it. The tiler breaks a longer chain with ks_regen_1.
+     - pending ``plan:study:chain``, ``plan:template:pass_depth``, ``plan:study:path_timing``
+   * - R2
+     - serious
+     - ks_ppg_1's single-rail pass output reaches only 0.49 V in 1 ns at mos_ss, 1.08 V, -40 C, so a converter behind a 200 um wire never switches. Signoff drives ideal inputs and cannot see it.
+     - The output is restored inside the cell. A chained bench (ks_ppg_1, the wire, ks_regen_1, ks_xor2_1) runs at every corner, and the planted REGEN pMOS fault must fail it. S2 drops the reduced-levels alternative.
+     - pending ``plan:cell:ks_ppg_1``, ``plan:study:chained_converter``, ``plan:fault:regen_pmos_both``
+   * - R3
+     - serious
+     - With X and 2X both high and opposite data, ks_ppg_1 settles at 0.19 V (typical) and 0.14 V (slow), outside signoff's 10% logic band, so the clean cell fails logic and the X/2X fault has no passing baseline.
+     - ks_ppg_1 states ``legal = "!(X & X2)"`` and its Verilog gives x in that state.
+     - pending ``plan:cell:ks_ppg_1``, ``plan:fault:ppg_x2x_swap``
+   * - R4
+     - serious
+     - The router refuses to write a tile with a short, so the merged-track fault stops before LVS runs, and a crash is no catch.
+     - Two faults. The router's own check must print its message, and a merge applied after that check, in the GDS writer, must fail LVS of the tile.
+     - pending ``plan:fault:router_merge``, ``plan:fault:gds_merge``
+   * - R5
+     - serious
+     - The Metal1 tracks next to each rail break M1.b and M1.e, so a row has six usable tracks, not nine, and a channel's outer tracks break DRC.
+     - The template lists the six usable tracks. A channel holds its pairs plus three tracks, and the router checks spacing against the rule table, with a test that puts a pair on the first track.
+     - the template's ``metal1_usable`` list, with no test yet; pending ``plan:tool:router``, ``plan:tile:array4x4``
+   * - R6
+     - serious
+     - A locked 150 C corner would gate every check and need a 150 C Liberty that nothing writes.
+     - Three corners are locked. 150 C appears only in spec rows with ``stretch = true`` at the slow corner.
+     - pending ``plan:study:swing``
+   * - R7
+     - serious
+     - Signoff's logic check of the tile arrays over 300 vectors would take about two hours on two cores, and a logic fault would repeat it.
+     - Each array gives a short vector list and a measured ``step_ns``, logic faults name their cell, and the exhaustive product runs in Icarus.
+     - pending ``plan:tile:array4x4``, ``plan:tile:mult8``, ``plan:study:exhaustive``
+   * - R8
+     - serious
+     - Side states multiply characterisation. ks_ccs4_1 alone needs about 4,608 transients per corner and about 3.3 hours of arcs.
+     - The characteriser screens every side state at one table point and tables only the slowest. ks_ccs4_1 is re-planned before it is drawn, and the stage budgets are re-measured from the first five cells.
+     - pending ``plan:char:liberty``, ``plan:cell:ks_ccs4_1``
+   * - R9
+     - minor
+     - The X/2X cell patch leaves the cell Verilog untouched, so the Icarus product cannot fail, and nothing holds the tile's SPICE to its Verilog.
+     - Two faults, the cell patch for logic and an instance swap in the mult8 description for the exhaustive product, and a test that compares the tile's SPICE and Verilog pin by pin.
+     - pending ``plan:fault:ppg_x2x_swap``, ``plan:fault:mult8_x2x_swap``, ``plan:tool:tiler``
+   * - R10
+     - minor
+     - Widths under 0.30 um hold no contact, and widths past one finger change a slice's width after the bit pitch is fixed.
+     - Both sizing steps are clipped to drawable widths, and a layout of every primitive at its limits is signed off in its own configuration.
+     - ``signoff/primitives.toml``, run whole by CI (SIGNOFF PASS for all seven primitives); pending ``plan:tool:sizing``
+   * - R11
+     - minor
+     - The platform puts Metal2 on a 0.42 um x pitch, which misses the 0.48 um site grid, so most Metal1 pins are off track.
+     - The flow overrides the tracks with Metal2 at 0.48 um in x and Metal1 and Metal3 at 0.42 um in y.
+     - pending ``plan:block:routed``
+   * - R12
+     - minor
+     - Three width groups at 11 values need 1,331 runs, and a finer step without a narrower range grows as a cube.
+     - The plan states 11 cubed and scales range and step together.
+     - pending ``plan:tool:sizing``
+
+Second review
+-------------
+
+Cases S3 and S4 were simulated on the ks_xor2_1 schematic with ``python3 studies/review_cases.py``. The figures below come from that run, and the report "Second review cases on ks_xor2_1" gives the full tables. S1 and S2 concern parts that are not built, so they rest on reasoning and were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 35 20
+
+   * - id
+     - severity
+     - failing case
+     - resolution
+     - covered by
+   * - S1
+     - serious, by reasoning
+     - A full adder's B_N tied to the neighbouring bit's complement in the mult8 description passes LVS, because the layout and the tile netlist come from the same description. It also passes the exhaustive product if the cell Verilog reads only the true rails.
+     - Not built yet. The cell Verilog of ks_xor2_1 returns x on any illegal rail state, covered by ``tests/test_views.py::test_xor_verilog_illegal_rails``. The exhaustive run will evaluate every instance's ``legal`` expression after each operand pair settles, generated from the expressions signoff uses, and fail on any false result. It must also count an x in the product as a mismatch.
+     - pending ``plan:study:exhaustive_legal``, ``plan:fault:mult8_rail_miswire``
+   * - S2
+     - serious, by reasoning from R2's figures
+     - With reduced ``levels``, OpenROAD may buffer a ks_ppg_1 output with a kit buffer that its high level cannot switch at mos_ss, 1.08 V, -40 C, since the resizer reads only Liberty.
+     - Not built yet. The reduced-levels option is dropped. ks_ppg_1 restores its output to full swing inside the cell, and its swing is checked at the slow corner and -40 C.
+     - pending ``plan:cell:ks_ppg_1``
+   * - S3
+     - serious, measured
+     - One ks_xor2_1 stage with A and A_N driven by sg13g2_inv_1 and 40 fF on each rail is 26% (rise) and 52% (fall) slower than the inverter delay at the reference load plus the ramp-driven cell delay at typical, and 32% and 56% slower at the slow corner and -40 C. Pin A draws 18.0 fF at 40 fF against 4.6 fF at 5 fF (typical). Even at 5 fF the sum is 4% to 22% low.
+     - Still open and listed. The chain bench sweeps output load and fan-out together with pass depth, Liberty gets ``max_capacitance`` and ``max_fanout`` on every pass output from it, and the tiler obeys them. OpenROAD reads the same limits from Liberty.
+     - pending ``plan:study:chain_load``, ``plan:char:pass_output_limits``, ``plan:tile:pass_output_limits``
+   * - S4
+     - serious, measured
+     - With Y at 3 fF, the 50% delay of Y's rising edge grows from 56.7 ps to 129.5 ps at typical (2.29 times) and from 92.1 ps to 312.2 ps at the slow corner and -40 C (3.39 times) when Y_N carries 40 fF instead of 3 fF. Y_N behaves the same, and the falling edges change by 6% at most.
+     - Still open and listed. Each restored output is characterised with its other rail at a stated worst-case load, and every pair in the tile and in the routed block is checked against that load.
+     - pending ``plan:char:other_rail_load``, ``plan:tile:pair_load``, ``plan:block:pair_load``

@@ -1,0 +1,3 @@
+"""knit-slice: RPL slices for IHP SG13G2"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,118 @@
+"""Cell views build"""
+
+import importlib.util
+import os
+import shutil
+import tempfile
+import time
+from pathlib import Path
+
+from . import frame, kit, schematic, views
+from .kit import ROOT
+
+CELLS = ROOT / "cells"
+SUPPLIES = ("VDD", "VSS")
+SPACERS = {"ks_tapfill_1"}
+
+
+class BuildError(Exception):
+    pass
+
+
+def known_cells(cells=CELLS):
+    return sorted(p.name for p in Path(cells).iterdir()
+                  if (p / "layout.py").is_file() and (p / f"{p.name}.cdl").is_file())
+
+
+def load_placement(name, cells=CELLS):
+    path = Path(cells) / name / "layout.py"
+    spec = importlib.util.spec_from_file_location(f"knit_slice_cells.{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not hasattr(module, "draw"):
+        raise BuildError(f"{path}: no draw(schematic) function")
+    return module
+
+
+def function_model(name, cells=CELLS):
+    path = Path(cells) / name / f"{name}.v"
+    if not path.is_file():
+        raise BuildError(f"{path}: the Verilog function model is missing")
+    return path.read_text()
+
+
+def draw_cell(name, cells=CELLS):
+    """Draw one cell in memory and return its views; write nothing."""
+    cells = Path(cells)
+    source = cells / name / f"{name}.cdl"
+    try:
+        circuit = schematic.read(source)
+    except schematic.SchematicError as error:
+        raise BuildError(str(error)) from None
+    if circuit.name != name:
+        raise BuildError(f"{source}: the subcircuit is named {circuit.name}, not {name}")
+    try:
+        layout = load_placement(name, cells).draw(circuit)
+    except (frame.FrameError, schematic.SchematicError, ValueError) as error:
+        raise BuildError(f"{cells / name / 'layout.py'}: {error}") from None
+    problems = frame.check(layout, [p for p in circuit.ports if p not in SUPPLIES])
+    if problems:
+        raise BuildError(f"{cells / name / 'layout.py'}: the slice frame rejects {name}:\n  " + "\n  ".join(problems))
+    try:
+        lef = views.lef(layout, circuit, spacer=name in SPACERS)
+    except ValueError as error:
+        raise BuildError(f"{cells / name / 'layout.py'}: {error}") from None
+    verilog = f"// {views.HEADER} from cells/{name}/{name}.v\n" + function_model(name, cells)
+    return {
+        Path("build/gds") / f"{name}.gds": layout,
+        Path("build/cdl") / f"{name}.cdl": source.read_text(),
+        Path("build/lef") / f"{name}.lef": lef,
+        Path("build/verilog") / f"{name}.v": verilog,
+    }
+
+
+def committed(relative):
+    """The committed folder of a view written under build/, or None for build-only views."""
+    folder = relative.parts[1] if len(relative.parts) > 2 and relative.parts[0] == "build" else None
+    return Path(folder) / relative.name if folder in ("lef", "verilog") else None
+
+
+def write_all(outputs, root):
+    """Write every view through a staging folder, so a failure leaves nothing half written."""
+    staging = Path(tempfile.mkdtemp(prefix=".knit-slice-build.", dir=root))
+    try:
+        staged = []
+        for relative, content in outputs.items():
+            target = staging / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            if isinstance(content, str):
+                target.write_text(content)
+            else:
+                content.to_gds(target)
+            staged.append((target, root / relative))
+        for target, final in staged:
+            final.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(target, final)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def build(names, root=ROOT, log=print, install=True, cells=CELLS):
+    known = known_cells(cells)
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(known)}")
+    if not names:
+        raise BuildError("no cell named; give cell names or --all")
+    outputs = {}
+    for name in names:
+        start = time.monotonic()
+        outputs.update(draw_cell(name, cells))
+        log(f"cells build: drew {name} in {time.monotonic() - start:.2f} s")
+    # Install LEF and Verilog into their committed folders too, unless only a rebuild to compare is wanted
+    if install:
+        outputs.update({committed(p): v for p, v in list(outputs.items()) if committed(p)})
+    write_all(outputs, Path(root))
+    for relative in outputs:
+        log(f"cells build: wrote {relative}")
+    return sorted(outputs)

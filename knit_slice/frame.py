@@ -1,0 +1,133 @@
+"""Slice frame: rails, ties, wells and the checks a slice must pass"""
+
+from . import kit
+from .geometry import Layout, Rect, box, centred
+from .primitives import contact
+
+
+class FrameError(Exception):
+    pass
+
+
+def t():
+    return kit.template()
+
+
+def nm(value):
+    return kit.to_nm(value)
+
+
+def site_width():
+    return nm(t()["site"]["width"])
+
+
+def height():
+    return nm(t()["site"]["height"])
+
+
+def new_slice(name, sites, pmos=True):
+    """Start a slice of the given number of sites with its rails, ties and wells."""
+    if not isinstance(sites, int) or sites < 1:
+        raise FrameError(f"{name}: a slice is a whole number of sites, not {sites!r}")
+    layout = Layout(name)
+    layout.sites = sites
+    width = sites * site_width()
+    top = height()
+    rails, ties, well = t()["rails"], t()["ties"], t()["nwell"]
+
+    # Draw the supply rails
+    half = nm(rails["width"]) // 2
+    layout.pin("VSS", box(0, nm(rails["vss_y"]) - half, width, nm(rails["vss_y"]) + half))
+    layout.pin("VDD", box(0, nm(rails["vdd_y"]) - half, width, nm(rails["vdd_y"]) + half))
+
+    # Tie the substrate and the well under each rail
+    for low, high in (ties["ptap_active"], ties["ntap_active"]):
+        layout.rect("Activ.drawing", 0, nm(low), width, nm(high))
+    grow = nm(ties["psd_past_side"])
+    psd_low, psd_high = ties["psd_y"]
+    layout.rect("pSD.drawing", -grow, nm(psd_low), width + grow, nm(psd_high))
+    for k in range(sites):
+        x = k * site_width() + nm(ties["contact_x_in_site"])
+        for y in ties["contact_y"]:
+            contact(layout, x, nm(y))
+
+    # Draw the NWell and the pMOS implant
+    past = nm(well["past_side"])
+    layout.rect("NWell.drawing", -past, nm(well["bottom"]), width + past, top + nm(well["above_top_edge"]))
+    if pmos:
+        region = t()["pmos_region"]
+        grow = nm(region["psd_past_side"])
+        layout.rect("pSD.drawing", -grow, nm(region["psd_y"][0]), width + grow, nm(region["psd_y"][1]))
+
+    layout.add(t()["boundary"]["layer"], box(0, 0, width, top))
+    return layout
+
+
+def metal2_tracks(layout):
+    tracks = t()["tracks"]
+    pitch, offset = nm(tracks["metal2_pitch"]), nm(tracks["metal2_offset"])
+    width = layout.sites * site_width()
+    return [x for x in range(offset, width + 1, pitch) if 0 < x < width]
+
+
+def metal1_tracks():
+    return [nm(y) for y in t()["tracks"]["metal1_usable"]]
+
+
+def landings(layout, rect):
+    """Via1 landings on the pin grid that a Metal1 pin rectangle holds."""
+    pins = t()["pins"]
+    across, along = nm(pins["landing_across"]), nm(pins["landing_along"])
+    found = []
+    for x in metal2_tracks(layout):
+        for y in metal1_tracks():
+            for w, h in ((across, along), (along, across)):
+                if rect.contains(centred(x, y, w, h)):
+                    found.append((x, y))
+                    break
+    return found
+
+
+def check(layout, signal_pins):
+    """Return the frame's objections to a slice; an empty list means it fits."""
+    problems = []
+    width = layout.sites * site_width()
+    top = height()
+    outline = Rect(0, 0, width, top)
+    well = t()["nwell"]
+    rules = kit.rule
+
+    # Keep drawn devices and wiring inside the outline
+    for layer in ("GatPoly.drawing", "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Cont.drawing"):
+        for rect in layout.shapes.get(layer, []):
+            limit = Rect(0, -nm(t()["rails"]["width"]) // 2, width, top + nm(t()["rails"]["width"]) // 2)
+            if not limit.contains(rect):
+                problems.append(f"{layer} shape {rect} leaves the slice outline")
+
+    # Keep inner Metal1 off the rails' spacing zone and off the cell sides
+    half = nm(t()["rails"]["width"]) // 2
+    space = rules("M1_b")
+    for rect in layout.shapes.get("Metal1.drawing", []):
+        touches_rail = rect.y0 <= half or rect.y1 >= top - half
+        if not touches_rail and (rect.y0 < half + space or rect.y1 > top - half - space):
+            problems.append(f"Metal1 {rect} is closer to a rail than M1.b")
+        if not touches_rail and (rect.x0 < space // 2 or rect.x1 > width - space // 2):
+            problems.append(f"Metal1 {rect} is closer to the slice side than half of M1.b")
+
+    # Keep nMOS diffusion out of the well and pMOS diffusion inside it
+    bottom = nm(well["bottom"])
+    ties = [nm(v) for v in t()["ties"]["ptap_active"] + t()["ties"]["ntap_active"]]
+    for rect in layout.shapes.get("Activ.drawing", []):
+        if rect.y0 >= ties[0] and rect.y1 <= ties[1] or rect.y0 >= ties[2] and rect.y1 <= ties[3]:
+            continue
+        if rect.y1 > bottom - rules("NW_d") and rect.y0 < bottom + rules("NW_c"):
+            problems.append(f"diffusion {rect} straddles the NWell edge at {bottom / kit.NM} um")
+
+    # Put every signal pin on the pin grid
+    for net in signal_pins:
+        shapes = [rect for layer, rect in layout.pins.get(net, []) if layer == "Metal1"]
+        if not shapes:
+            problems.append(f"pin {net} is not drawn on Metal1")
+        elif not any(landings(layout, rect) for rect in shapes):
+            problems.append(f"pin {net} holds no Via1 landing on a Metal2 and a usable Metal1 track")
+    return problems
