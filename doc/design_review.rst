@@ -43,7 +43,7 @@ The first review read the requirements and the first plan and backed its finding
      - serious
      - The Metal1 tracks next to each rail break M1.b and M1.e, so a row has six usable tracks, not nine, and a channel's outer tracks break DRC.
      - The template lists the six usable tracks. A channel holds its pairs plus three tracks, and the router checks spacing against the rule table, with a test that puts a pair on the first track.
-     - the template's ``metal1_usable`` list, with no test yet; pending ``plan:tool:router``, ``plan:tile:array4x4``
+     - the template's ``metal1_usable`` list and the frame's pin check (``tests/test_frame.py``). In ks_xor2_1 signoff's drc found M1.e where the Y loop ran 0.18 um from the VSS rail for more than 1 um, and the loop now keeps 0.22 um; signoff's drc and abutment pass for both cells. Pending ``plan:tool:router``, ``plan:tile:array4x4``
    * - R6
      - serious
      - A locked 150 C corner would gate every check and need a 150 C Liberty that nothing writes.
@@ -113,4 +113,4 @@ Cases S3 and S4 were simulated on the ks_xor2_1 schematic with ``python3 studies
      - serious, measured
      - With Y at 3 fF, the 50% delay of Y's rising edge grows from 56.7 ps to 129.5 ps at typical (2.29 times) and from 92.1 ps to 312.2 ps at the slow corner and -40 C (3.39 times) when Y_N carries 40 fF instead of 3 fF. Y_N behaves the same, and the falling edges change by 6% at most.
      - Still open and listed. Each restored output is characterised with its other rail at a stated worst-case load, and every pair in the tile and in the routed block is checked against that load.
-     - pending ``plan:char:other_rail_load``, ``plan:tile:pair_load``, ``plan:block:pair_load``
+     - stretch row ``xor_other_rail_rise`` in ``signoff/knit_slice.toml``, on the extracted ks_xor2_1 at every corner (2.33 at typical, 3.27 at slow and -40 C, 2.68 at slow and 125 C in ``signoff sim signoff/knit_slice.toml other_rail``); pending ``plan:char:other_rail_load``, ``plan:tile:pair_load``, ``plan:block:pair_load``

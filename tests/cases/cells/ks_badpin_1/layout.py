@@ -1,0 +1,19 @@
+"""ks_badpin_1 placement"""
+
+from knit_slice import kit
+from knit_slice.frame import metal1_tracks, metal2_tracks, new_slice
+from knit_slice.geometry import centred
+
+SITES = 2
+OFFSET = 100
+
+
+def draw(schematic):
+    layout = new_slice(schematic.name, SITES)
+    pins = kit.template()["pins"]
+    across, along = kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"])
+
+    # Draw pin A as one landing, moved 0.1 um right of the only inner Metal2 track
+    track = metal2_tracks(layout)[0]
+    layout.pin("A", centred(track + OFFSET, metal1_tracks()[0], across, along))
+    return layout

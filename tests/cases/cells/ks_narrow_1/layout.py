@@ -1,0 +1,19 @@
+"""ks_narrow_1 placement"""
+
+from knit_slice import kit
+from knit_slice.frame import new_slice
+from knit_slice.primitives import device_strip
+
+SITES = 4
+FIRST_COLUMN = 930
+NMOS_BOTTOM = 820
+
+
+def draw(schematic):
+    layout = new_slice(schematic.name, SITES)
+    device = schematic.device("MN0")
+
+    # Draw MN0 at its schematic width, which the strip refuses
+    width, length = kit.to_nm(device.w * 1e6), kit.to_nm(device.l * 1e6)
+    device_strip(layout, "n", FIRST_COLUMN, NMOS_BOTTOM, width, ["Y", "VSS"], ["A"], length)
+    return layout
