@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from . import frame, kit, schematic, views
+from .geometry import Library
 from .kit import ROOT
 
 CELLS = ROOT / "cells"
@@ -101,7 +102,9 @@ def build(names, root=ROOT, log=print, install=True, cells=CELLS):
     known = known_cells(cells)
     unknown = [n for n in names if n not in known]
     if unknown:
-        raise BuildError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(known)}")
+        folders = ", ".join(str(Path(cells) / n) for n in unknown)
+        raise BuildError(f"unknown cell {', '.join(unknown)}: {folders} holds no layout.py and CDL; "
+                         f"known cells: {', '.join(known)}")
     if not names:
         raise BuildError("no cell named; give cell names or --all")
     outputs = {}
@@ -109,6 +112,11 @@ def build(names, root=ROOT, log=print, install=True, cells=CELLS):
         start = time.monotonic()
         outputs.update(draw_cell(name, cells))
         log(f"cells build: drew {name} in {time.monotonic() - start:.2f} s")
+    # Gather every cell into one library GDS when the whole set is built
+    if sorted(names) == known:
+        layouts = [v for p, v in outputs.items() if p.suffix == ".gds"]
+        outputs[Path("build/gds") / "knit_slice.gds"] = Library(layouts)
+
     # Install LEF and Verilog into their committed folders too, unless only a rebuild to compare is wanted
     if install:
         outputs.update({committed(p): v for p, v in list(outputs.items()) if committed(p)})

@@ -89,7 +89,12 @@ class Layout:
 
     def to_gds(self, path):
         import gdstk
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library = gdstk.Library("knit_slice", unit=1e-6, precision=1e-9)
+        self.add_to(library)
+        library.write_gds(str(path))
+
+    def add_to(self, library):
+        import gdstk
         cell = library.new_cell(self.name)
         scale = 1.0 / kit.NM
         for layer_name in sorted(self.shapes):
@@ -103,4 +108,17 @@ class Layout:
             number, datatype = kit.layer(label.layer)
             cell.add(gdstk.Label(label.text, (label.x * scale, label.y * scale),
                                  layer=number, texttype=datatype))
+        return cell
+
+
+@dataclass
+class Library:
+    """Several layouts written as one GDS library, for flows that take one file."""
+    layouts: list
+
+    def to_gds(self, path):
+        import gdstk
+        library = gdstk.Library("knit_slice", unit=1e-6, precision=1e-9)
+        for layout in self.layouts:
+            layout.add_to(library)
         library.write_gds(str(path))

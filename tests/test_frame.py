@@ -1,0 +1,142 @@
+"""Tests of the slice frame"""
+
+import pytest
+
+from knit_slice import frame, kit
+from knit_slice.frame import FrameError, new_slice
+from knit_slice.geometry import Rect, centred
+
+SITES = 2
+STEP = 5
+
+
+def slice_with(layer=None, rect=None):
+    layout = new_slice("ks_case_1", SITES)
+    if layer:
+        layout.add(layer, rect)
+    return layout
+
+
+def landing(x, y):
+    pins = kit.template()["pins"]
+    return centred(x, y, kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"]))
+
+
+def moved(rect, dx, dy):
+    return Rect(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
+
+
+def problems_with(layer, rect):
+    return frame.check(slice_with(layer, rect), [])
+
+
+def test_empty_slice_passes():
+    print("checking a bare two-site slice")
+    layout = slice_with()
+    assert frame.check(layout, []) == []
+    assert frame.metal2_tracks(layout) == [480]
+    assert frame.metal1_tracks()[0] == 840
+
+
+# Pin landing
+
+def test_pin_landing_just_inside_and_just_outside():
+    print("a pin of one landing on the grid, grown by 5 nm and moved 5 nm past each edge")
+    layout = slice_with()
+    x, y = frame.metal2_tracks(layout)[0], frame.metal1_tracks()[0]
+    exact = landing(x, y)
+    assert frame.landings(layout, exact) == [(x, y)]
+    grown = Rect(exact.x0 - STEP, exact.y0 - STEP, exact.x1 + STEP, exact.y1 + STEP)
+    assert frame.landings(layout, grown) == [(x, y)]
+    turned = centred(x, y, exact.height, exact.width)
+    assert frame.landings(layout, turned) == [(x, y)]
+    for dx, dy in ((-STEP, 0), (STEP, 0), (0, -STEP), (0, STEP)):
+        assert frame.landings(layout, moved(exact, dx, dy)) == [], (dx, dy)
+
+
+def test_pin_check_uses_the_landing():
+    print("frame check of pin A on the landing and 5 nm off it")
+    x, y = 480, 840
+    good = slice_with()
+    good.pin("A", landing(x, y))
+    assert frame.check(good, ["A"]) == []
+    bad = slice_with()
+    bad.pin("A", moved(landing(x, y), STEP, 0))
+    assert frame.check(bad, ["A"]) == ["pin A holds no Via1 landing on a Metal2 and a usable Metal1 track"]
+
+
+def test_pin_on_an_edge_track_does_not_count():
+    print("landings on the Metal2 tracks at both slice edges")
+    layout = slice_with()
+    width = SITES * frame.site_width()
+    for x in (0, width):
+        assert frame.landings(layout, landing(x, 840)) == []
+    edge = slice_with()
+    edge.pin("A", Rect(width - 200, 695, width, 985))
+    assert "pin A holds no Via1 landing on a Metal2 and a usable Metal1 track" in frame.check(edge, ["A"])
+
+
+def test_pin_on_a_track_beside_a_rail_does_not_count():
+    print("landing on the Metal1 track next to each rail")
+    layout = slice_with()
+    for y in (420, 3360):
+        assert frame.landings(layout, landing(480, y)) == []
+
+
+def test_missing_pin_is_rejected():
+    print("frame check of a signal pin that is not drawn")
+    assert frame.check(slice_with(), ["A"]) == ["pin A is not drawn on Metal1"]
+
+
+# Metal1 beside the rails
+
+def test_metal1_spacing_to_the_rails():
+    print("Metal1 at M1.b from each rail and one grid step closer")
+    half, space = kit.to_nm(kit.template()["rails"]["width"]) // 2, kit.rule("M1_b")
+    top = frame.height()
+    low = half + space
+    high = top - half - space
+    assert frame.check(slice_with("Metal1.drawing", Rect(400, low, 560, 1000)), []) == []
+    assert frame.check(slice_with("Metal1.drawing", Rect(400, 2800, 560, high)), []) == []
+    for rect in (Rect(400, low - STEP, 560, 1000), Rect(400, 2800, 560, high + STEP)):
+        assert problems_with("Metal1.drawing", rect) == [f"Metal1 {rect} is closer to a rail than M1.b"]
+
+
+# Outline
+
+def test_shape_outside_the_outline():
+    print("poly and Metal2 at the slice edge and 5 nm past it")
+    width = SITES * frame.site_width()
+    inside = Rect(width - 130, 1000, width, 1500)
+    assert problems_with("GatPoly.drawing", inside) == []
+    outside = moved(inside, STEP, 0)
+    assert problems_with("GatPoly.drawing", outside) == [f"GatPoly.drawing shape {outside} leaves the slice outline"]
+    rail = kit.to_nm(kit.template()["rails"]["width"]) // 2
+    below = Rect(400, -rail - STEP, 600, 600)
+    assert problems_with("Metal2.drawing", below) == [f"Metal2.drawing shape {below} leaves the slice outline"]
+    assert problems_with("Metal2.drawing", moved(below, 0, STEP)) == []
+
+
+# NWell edge
+
+def test_diffusion_straddling_the_nwell_edge():
+    print("diffusion at NW.d below and NW.c above the well edge, and one step closer")
+    bottom = kit.to_nm(kit.template()["nwell"]["bottom"])
+    below, above = bottom - kit.rule("NW_d"), bottom + kit.rule("NW_c")
+    nmos = Rect(300, 820, 600, below)
+    pmos = Rect(300, above, 600, 2800)
+    assert problems_with("Activ.drawing", nmos) == []
+    assert problems_with("Activ.drawing", pmos) == []
+    for rect in (Rect(300, 820, 600, below + STEP), Rect(300, above - STEP, 600, 2800),
+                 Rect(300, bottom - 200, 600, bottom + 200)):
+        assert problems_with("Activ.drawing", rect) == \
+            [f"diffusion {rect} straddles the NWell edge at {bottom / kit.NM} um"]
+
+
+# Site count
+
+@pytest.mark.parametrize("sites", [0, 1.5, -1])
+def test_new_slice_needs_whole_sites(sites):
+    print(f"starting a slice of {sites} sites")
+    with pytest.raises(FrameError, match=f"ks_case_1: a slice is a whole number of sites, not {sites}"):
+        new_slice("ks_case_1", sites)

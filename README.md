@@ -26,7 +26,7 @@ On a fresh machine with the tools below, two commands are all you need. The firs
 
     make cells
 
-This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/` and its LEF and Verilog into the committed folders `lef/` and `verilog/`. The second runs the tests and the whole sign-off, as CI does:
+This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/`, all cells together in `build/gds/knit_slice.gds`, and each cell's LEF and Verilog into the committed folders `lef/` and `verilog/`. The second runs the tests and the whole sign-off, as CI does:
 
     make ci
 
@@ -62,6 +62,10 @@ Every frame number lives once in `knit_slice/template.toml`, and the generators 
 ## Open items
 
 Everything that is not met or not built yet is a row in `signoff/pending`, which CI prints at the end of every run. No release is cut while the list holds a row.
+
+A row whose reason starts with `tool:` marks an item that signoff itself cannot judge, with the project's own check that stands in for it. signoff does not compare cells without devices with the kit, so `tests/test_original.py` holds ks_tapfill_1 apart from every kit filler in diffusion, poly and Metal1.
+
+ks_xor2_1's rising output waits for the other rail to fall, so its delay grows with the other rail's load, which Liberty tables indexed by their own pin's load cannot show. The stretch row `xor_other_rail_rise` measures this on the extracted cell at every corner and gates nothing until the characteriser states a worst-case load for the other rail.
 
 ## Repository layout
 
