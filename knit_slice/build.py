@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import frame, kit, schematic, views
 from .geometry import Library
+from .primitives import PrimitiveError
 from .kit import ROOT
 
 CELLS = ROOT / "cells"
@@ -54,7 +55,7 @@ def draw_cell(name, cells=CELLS):
         raise BuildError(f"{source}: the subcircuit is named {circuit.name}, not {name}")
     try:
         layout = load_placement(name, cells).draw(circuit)
-    except (frame.FrameError, schematic.SchematicError, ValueError) as error:
+    except (frame.FrameError, schematic.SchematicError, PrimitiveError, ValueError) as error:
         raise BuildError(f"{cells / name / 'layout.py'}: {error}") from None
     problems = frame.check(layout, [p for p in circuit.ports if p not in SUPPLIES])
     if problems:
@@ -80,6 +81,8 @@ def committed(relative):
 
 def write_all(outputs, root):
     """Write every view through a staging folder, so a failure leaves nothing half written."""
+    if not Path(root).is_dir():
+        raise BuildError(f"{root}: the output folder does not exist")
     staging = Path(tempfile.mkdtemp(prefix=".knit-slice-build.", dir=root))
     try:
         staged = []

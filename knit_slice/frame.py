@@ -27,7 +27,7 @@ def height():
 
 def new_slice(name, sites, pmos=True):
     """Start a slice of the given number of sites with its rails, ties and wells."""
-    if not isinstance(sites, int) or sites < 1:
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
         raise FrameError(f"{name}: a slice is a whole number of sites, not {sites!r}")
     layout = Layout(name)
     layout.sites = sites
@@ -106,22 +106,31 @@ def check(layout, signal_pins):
 
     # Keep inner Metal1 off the rails' spacing zone and off the cell sides
     half = nm(t()["rails"]["width"]) // 2
-    space = rules("M1_b")
+    space, wide_space, run = rules("M1_b"), rules("M1_e"), rules("M1_e_cr")
     for rect in layout.shapes.get("Metal1.drawing", []):
         touches_rail = rect.y0 <= half or rect.y1 >= top - half
-        if not touches_rail and (rect.y0 < half + space or rect.y1 > top - half - space):
+        if touches_rail:
+            continue
+        if rect.y0 < half + space or rect.y1 > top - half - space:
             problems.append(f"Metal1 {rect} is closer to a rail than M1.b")
-        if not touches_rail and (rect.x0 < space // 2 or rect.x1 > width - space // 2):
+        elif rect.width > run and (rect.y0 < half + wide_space or rect.y1 > top - half - wide_space):
+            problems.append(f"Metal1 {rect} runs beside a rail for more than {run / kit.NM} um closer than M1.e")
+        if rect.x0 < space // 2 or rect.x1 > width - space // 2:
             problems.append(f"Metal1 {rect} is closer to the slice side than half of M1.b")
 
-    # Keep nMOS diffusion out of the well and pMOS diffusion inside it
+    # Keep nMOS diffusion out of the well and pMOS diffusion inside it; tie fingers touch a tie row
     bottom = nm(well["bottom"])
     ties = [nm(v) for v in t()["ties"]["ptap_active"] + t()["ties"]["ntap_active"]]
+    implant = layout.shapes.get("pSD.drawing", [])
     for rect in layout.shapes.get("Activ.drawing", []):
-        if rect.y0 >= ties[0] and rect.y1 <= ties[1] or rect.y0 >= ties[2] and rect.y1 <= ties[3]:
+        if rect.y0 <= ties[1] or rect.y1 >= ties[2]:
             continue
         if rect.y1 > bottom - rules("NW_d") and rect.y0 < bottom + rules("NW_c"):
             problems.append(f"diffusion {rect} straddles the NWell edge at {bottom / kit.NM} um")
+        elif any(rect.overlaps(region) for region in implant) and rect.y1 <= bottom:
+            problems.append(f"pMOS diffusion {rect} lies outside the NWell")
+        elif not any(rect.overlaps(region) for region in implant) and rect.y0 >= bottom:
+            problems.append(f"nMOS diffusion {rect} lies inside the NWell")
 
     # Put every signal pin on the pin grid
     for net in signal_pins:

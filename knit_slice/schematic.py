@@ -6,6 +6,7 @@ from pathlib import Path
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 REQUIRED = ("w", "l")
+DIRECTIONS = ("I", "O", "B")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -74,6 +75,10 @@ def read(path):
         if text.startswith("*.PININFO") and found:
             for item in text.split()[1:]:
                 pin, _, direction = item.partition(":")
+                if direction not in DIRECTIONS:
+                    raise SchematicError(f"{where}: port {pin} has the unknown direction {direction!r}")
+                if pin not in found.ports:
+                    raise SchematicError(f"{where}: *.PININFO names {pin}, which is not a port")
                 found.directions[pin] = direction
             continue
         if text.startswith("*"):
@@ -85,10 +90,15 @@ def read(path):
                 raise SchematicError(f"{where}: a second .SUBCKT; one cell per schematic")
             if len(words) < 2:
                 raise SchematicError(f"{where}: .SUBCKT has no name")
+            if len(set(words[2:])) != len(words[2:]):
+                raise SchematicError(f"{where}: a port is listed twice on the .SUBCKT line")
             found = Schematic(words[1], words[2:], {}, path=path)
         elif head == ".ENDS":
             if not found:
                 raise SchematicError(f"{where}: .ENDS without .SUBCKT")
+            for later, rest in lines:
+                if later > number and rest.strip() and not rest.strip().startswith("*"):
+                    raise SchematicError(f"{path}:{later}: {rest.strip()!r} follows .ENDS; one cell per schematic")
             return check(found)
         elif head.startswith("M"):
             if not found:
@@ -115,8 +125,10 @@ def device(words, where):
         if key not in parameters:
             raise SchematicError(f"{where}: device {name} has no {key} parameter")
     w, l = value(parameters["w"], where), value(parameters["l"], where)
-    ng = int(value(parameters.get("ng", "1"), where))
-    m = int(value(parameters.get("m", "1"), where))
+    ng, m = (value(parameters.get(key, "1"), where) for key in ("ng", "m"))
+    if ng != int(ng) or m != int(m):
+        raise SchematicError(f"{where}: device {name} has a fractional ng or m")
+    ng, m = int(ng), int(m)
     if w <= 0 or l <= 0 or ng < 1 or m < 1:
         raise SchematicError(f"{where}: device {name} has a size that is not positive")
     return Device(name, drain, gate, source, bulk, model, w, l, ng, m)
@@ -127,8 +139,9 @@ def check(schematic):
     if "VDD" not in schematic.ports or "VSS" not in schematic.ports:
         raise SchematicError(f"{where}: {schematic.name} has no VDD or VSS port")
     names = [d.name for d in schematic.devices]
-    if len(set(names)) != len(names):
-        raise SchematicError(f"{where}: device names repeat in {schematic.name}")
+    repeated = sorted({n for n in names if names.count(n) > 1})
+    if repeated:
+        raise SchematicError(f"{where}: device {', '.join(repeated)} is named twice in {schematic.name}")
     for port in schematic.ports:
         if port not in schematic.directions:
             raise SchematicError(f"{where}: port {port} has no direction in *.PININFO")

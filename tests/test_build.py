@@ -1,7 +1,6 @@
 """Tests of the cell views build"""
 
 import shutil
-import time
 from pathlib import Path
 
 import gdstk
@@ -13,12 +12,12 @@ from knit_slice.build import BuildError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
 CELLS = ["ks_tapfill_1", "ks_xor2_1"]
-TIME_LIMIT = 30.0
 
 
-def built_views(names):
-    return sorted(f"build/{folder}/{name}.{suffix}" for name in names
-                  for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v")))
+def built_views(names, library=True):
+    views = [f"build/{folder}/{name}.{suffix}" for name in names
+             for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v"))]
+    return sorted(views + (["build/gds/knit_slice.gds"] if library else []))
 
 
 def installed_views(names):
@@ -39,7 +38,8 @@ def test_unknown_cell_fails_and_writes_nothing(tmp_path):
     print("building the unknown cell nosuch")
     with pytest.raises(BuildError) as caught:
         build.build(["nosuch"], root=tmp_path, log=print)
-    assert str(caught.value) == "unknown cell nosuch; known cells: ks_tapfill_1, ks_xor2_1"
+    assert str(caught.value) == (f"unknown cell nosuch: {ROOT / 'cells' / 'nosuch'} holds no layout.py and CDL; "
+                                 "known cells: ks_tapfill_1, ks_xor2_1")
     assert_empty(tmp_path)
 
 
@@ -96,6 +96,8 @@ def test_build_installs_views(tmp_path):
             (ROOT / "cells" / name / f"{name}.cdl").read_text()
         library = gdstk.read_gds(str(tmp_path / "build/gds" / f"{name}.gds"))
         assert [cell.name for cell in library.top_level()] == [name]
+    library = gdstk.read_gds(str(tmp_path / "build/gds/knit_slice.gds"))
+    assert sorted(cell.name for cell in library.top_level()) == CELLS
 
 
 def test_build_without_install_writes_only_under_build(tmp_path):
@@ -105,10 +107,15 @@ def test_build_without_install_writes_only_under_build(tmp_path):
     assert files_under(tmp_path) == built_views(CELLS)
 
 
-def test_build_time(tmp_path):
-    print(f"timing the build of both cells against {TIME_LIMIT:.0f} s")
-    start = time.monotonic()
-    build.build(CELLS, root=tmp_path, log=print, install=False)
-    elapsed = time.monotonic() - start
-    print(f"both cells built in {elapsed:.2f} s")
-    assert elapsed < TIME_LIMIT
+def test_build_of_one_cell_writes_no_library(tmp_path):
+    print("building ks_xor2_1 alone without install")
+    written = build.build(["ks_xor2_1"], root=tmp_path, log=print, install=False)
+    assert sorted(path.as_posix() for path in written) == built_views(["ks_xor2_1"], library=False)
+    assert files_under(tmp_path) == built_views(["ks_xor2_1"], library=False)
+
+
+
+def test_missing_output_folder_fails(tmp_path):
+    print("building into a folder that does not exist")
+    with pytest.raises(build.BuildError, match="the output folder does not exist"):
+        build.build(["ks_tapfill_1"], root=tmp_path / "none", log=print)

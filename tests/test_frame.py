@@ -135,8 +135,42 @@ def test_diffusion_straddling_the_nwell_edge():
 
 # Site count
 
-@pytest.mark.parametrize("sites", [0, 1.5, -1])
+@pytest.mark.parametrize("sites", [0, 1.5, -1, True])
 def test_new_slice_needs_whole_sites(sites):
     print(f"starting a slice of {sites} sites")
     with pytest.raises(FrameError, match=f"ks_case_1: a slice is a whole number of sites, not {sites}"):
         new_slice("ks_case_1", sites)
+
+
+# Rail run
+
+def test_long_metal1_beside_a_rail_keeps_m1e():
+    print("Metal1 longer than M1.e's run at M1.e and at M1.b from the VSS rail")
+    half = kit.to_nm(kit.template()["rails"]["width"]) // 2
+    run = kit.rule("M1_e_cr")
+    low = half + kit.rule("M1_e")
+
+    def problems(rect):
+        layout = new_slice("ks_case_1", 4)
+        layout.add("Metal1.drawing", rect)
+        return frame.check(layout, [])
+
+    assert problems(Rect(100, low, 100 + run + STEP, low + 160)) == []
+    close = Rect(100, low - STEP, 100 + run + STEP, low - STEP + 160)
+    assert problems(close) == [f"Metal1 {close} runs beside a rail for more than {run / kit.NM} um closer than M1.e"]
+    assert problems(Rect(100, low - STEP, 100 + run, low - STEP + 160)) == []
+
+
+# Device side of the well
+
+def test_device_diffusion_on_the_wrong_side_of_the_well():
+    print("pMOS diffusion below the well and nMOS diffusion inside it")
+    bottom = kit.to_nm(kit.template()["nwell"]["bottom"])
+    pmos = Rect(300, 600, 600, 1000)
+    layout = slice_with("Activ.drawing", pmos)
+    layout.add("pSD.drawing", Rect(100, 400, 800, 1200))
+    assert frame.check(layout, []) == [f"pMOS diffusion {pmos} lies outside the NWell"]
+    nmos = Rect(300, bottom + kit.rule("NW_c"), 600, 2600)
+    layout = new_slice("ks_case_1", SITES, pmos=False)
+    layout.add("Activ.drawing", nmos)
+    assert frame.check(layout, []) == [f"nMOS diffusion {nmos} lies inside the NWell"]

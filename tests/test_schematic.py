@@ -30,9 +30,12 @@ FAILURES = [
     ("garbled_value.cdl", 5, "cannot read the value '6oo.00n'"),
     ("no_ends.cdl", None, "no complete .SUBCKT ... .ENDS"),
     ("no_direction.cdl", None, "port Y has no direction in *.PININFO"),
-    ("duplicate_device.cdl", None, "device names repeat in ks_case_1"),
+    ("duplicate_device.cdl", None, "device MN0 is named twice in ks_case_1"),
     ("zero_width.cdl", 5, "device MN0 has a size that is not positive"),
     ("negative_length.cdl", 6, "device MP0 has a size that is not positive"),
+    ("pininfo_not_a_port.cdl", 4, "*.PININFO names Z, which is not a port"),
+    ("repeated_port.cdl", 3, "a port is listed twice on the .SUBCKT line"),
+    ("fractional_fingers.cdl", 5, "device MN0 has a fractional ng or m"),
 ]
 
 

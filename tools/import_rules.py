@@ -12,6 +12,11 @@ KIT = "ihp-sg13g2"
 TABLE = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 OUTPUT = Path(__file__).resolve().parent.parent / "knit_slice" / "rules.toml"
 
+# Rules that the primitives, frame and cells read
+NEEDED = ("grid", "Act_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Gat_a", "Gat_b",
+          "Gat_c", "M1_a", "M1_b", "M1_c1", "M1_e", "M1_e_cr", "NW_c", "NW_d", "NW_e", "V1_a", "V1_c1", "Vn_a",
+          "Vn_c1", "pSD_c", "pSD_c1", "pSD_d", "pSD_i", "pSD_k")
+
 
 class RuleImportError(Exception):
     pass
@@ -47,7 +52,7 @@ def read_table(path):
         if not name.replace("_", "").replace(".", "").isalnum():
             raise RuleImportError(f"{path}: rule name {name!r} is not usable as a key")
         table[name] = value
-    for needed in ("grid", "Cnt_a", "M1_a", "Gat_a"):
+    for needed in NEEDED:
         if needed not in table:
             raise RuleImportError(f"{path}: rule {needed} is missing")
     return table, open_rules
