@@ -114,3 +114,38 @@ Cases S3 and S4 were simulated on the ks_xor2_1 schematic with ``python3 studies
      - With Y at 3 fF, the 50% delay of Y's rising edge grows from 56.7 ps to 129.5 ps at typical (2.29 times) and from 92.1 ps to 312.2 ps at the slow corner and -40 C (3.39 times) when Y_N carries 40 fF instead of 3 fF. Y_N behaves the same, and the falling edges change by 6% at most.
      - Still open and listed. Each restored output is characterised with its other rail at a stated worst-case load, and every pair in the tile and in the routed block is checked against that load.
      - stretch row ``xor_other_rail_rise`` in ``signoff/knit_slice.toml``, on the extracted ks_xor2_1 at every corner (2.33 at typical, 3.27 at slow and -40 C, 2.68 at slow and 125 C in ``signoff sim signoff/knit_slice.toml other_rail``); pending ``plan:char:other_rail_load``, ``plan:tile:pair_load``, ``plan:block:pair_load``
+
+Findings while drawing the first slices
+---------------------------------------
+
+These came up while ks_xor2_1, ks_tapfill_1 and the primitives were drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - D1
+     - serious
+     - signoff's drc found M1.e in ks_xor2_1, where the Y loop under the pass strip ran 0.18 um from the VSS rail for more than 1 um. The frame's own check tested only M1.b there.
+     - The loop keeps M1.e (0.22 um) from the rail, and the frame now rejects Metal1 that runs beside a rail for more than M1.e's 1 um run closer than M1.e.
+     - signoff drc and abutment in CI; ``tests/test_frame.py::test_long_metal1_beside_a_rail_keeps_m1e``
+   * - D2
+     - minor
+     - signoff's original check does not compare cells without devices, so ks_tapfill_1's difference from the kit's fillers is not judged by it.
+     - The project's own comparison holds ks_tapfill_1 apart from every kit CLASS CORE SPACER cell in diffusion, poly and Metal1 in all eight orientations, and the item stays open as a ``tool:`` row.
+     - ``tests/test_original.py``; pending ``knit_slice:original:ks_tapfill_1``
+   * - D3
+     - minor
+     - Metal2 tracks on a slice's side edges are shared with the neighbours, so a one-site slice holds no pin landing and cannot have a signal pin.
+     - None needed. Slices with signal pins are at least two sites wide, and the frame rejects a pin without a landing inside the slice.
+     - ``tests/test_frame.py::test_pin_on_an_edge_track_does_not_count``
+   * - D4
+     - minor
+     - The schematic reader accepted an unknown pin direction, lines after ``.ENDS``, a repeated port, a fractional finger count and ``*.PININFO`` entries for pins that are not ports, and a rule table without a rule that the primitives read imported cleanly and failed later.
+     - Each is now refused with a message naming the file and line, and the rule import requires every rule the code reads.
+     - ``tests/test_schematic.py``, ``tests/test_import_rules.py``

@@ -39,10 +39,27 @@ class Corner:
     temperature: float
 
 
-CORNERS = {
-    "typ": Corner("typ", "typ_1p20V_27C", "mos_tt", 1.20, 27.0),
-    "slow": Corner("slow", "slow_1p08V_m40C", "mos_ss", 1.08, -40.0),
-}
+LIMITS = ROOT / "signoff" / "knit_slice.limits.toml"
+STUDIED = {"typ": "typ_1p20V_27C", "slow": "slow_1p08V_m40C"}
+
+
+def locked_corners(path=LIMITS):
+    """The studied corners as the locked limits define them."""
+    import tomllib
+    if not Path(path).is_file():
+        raise SystemExit(f"review_cases: {path}: the locked limits are missing")
+    with open(path, "rb") as stream:
+        table = {c["name"]: c for c in tomllib.load(stream).get("corner", [])}
+    corners = {}
+    for key, name in STUDIED.items():
+        if name not in table:
+            raise SystemExit(f"review_cases: {path}: no corner {name}")
+        c = table[name]
+        corners[key] = Corner(key, name, f"mos_{c['process']}", float(c["vdd"]), float(c["temp"]))
+    return corners
+
+
+CORNERS = locked_corners()
 
 # Stimulus in seconds, loads in farads
 RAMP = 50e-12

@@ -57,7 +57,7 @@ An unknown cell name, a schematic that cannot be read, or a layout that the slic
 
 ## The slice template
 
-Every frame number lives once in `knit_slice/template.toml`, and the generators read it from there. A slice is a whole number of 0.48 um sites and 3.78 um high, with 0.44 um Metal1 rails on its top and bottom edges, substrate and well ties under both rails, and the NWell from 1.75 um up. Each signal pin is on Metal1 and holds a Via1 landing where a Metal2 track (0.48 um pitch) crosses one of the six usable Metal1 tracks (y = 0.84 um to 2.94 um). The bit pitch and the pass depth are provisional until the full adder is drawn and the chain bench has run.
+Every frame number lives once in `knit_slice/template.toml`, and the generators read it from there. A slice is a whole number of 0.48 um sites and 3.78 um high, with 0.44 um Metal1 rails on its top and bottom edges, substrate and well ties under both rails, and the NWell from 1.75 um up. Each signal pin is on Metal1 and holds a Via1 landing where a Metal2 track (0.48 um pitch) crosses one of the six usable Metal1 tracks (y = 0.84 um to 2.94 um). Metal2 tracks on a slice's side edges are shared with its neighbours, so a slice with signal pins is at least two sites wide. The bit pitch and the pass depth are provisional until the full adder is drawn and the chain bench has run.
 
 ## Open items
 
