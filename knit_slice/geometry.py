@@ -55,6 +55,8 @@ class Layout:
     shapes: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    gate_area: dict = field(default_factory=dict)
+    diffusion_area: dict = field(default_factory=dict)
 
     def add(self, layer, rect):
         kit.layer(layer)
@@ -70,6 +72,9 @@ class Layout:
         self.add(f"{layer}.pin", rect)
         self.labels.append(Label(net, f"{layer}.text", (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2))
         self.pins.setdefault(net, []).append((layer, rect))
+
+    def count_area(self, table, net, area):
+        table[net] = table.get(net, 0) + area
 
     def extent(self, layers=None):
         rects = [r for name, rs in self.shapes.items() if layers is None or name in layers for r in rs]

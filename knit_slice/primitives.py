@@ -109,10 +109,16 @@ def device_strip(layout, kind, x0, y0, width, nets, gate_nets, length=None, reac
     # Draw the gates with at least the kit's end cap
     cap = r("Gat_c")
     reach = reach or [(cap, cap)] * len(gates)
-    for x, (below, above) in zip(gates, reach):
+    for x, (below, above), net in zip(gates, reach, gate_nets):
         if below < cap or above < cap:
             raise PrimitiveError("a gate end cap is shorter than Gat.c")
         layout.rect("GatPoly.drawing", x - length // 2, y0 - below, x - length // 2 + length, y0 + width + above)
+        layout.count_area(layout.gate_area, net, width * length)
+
+    # Count each column's diffusion, from gate edge to gate edge, for the antenna figures
+    edges = [active.x0] + [g + s for g in gates for s in (-(length // 2), length - length // 2)] + [active.x1]
+    for net, left, right in zip(nets, edges[0::2], edges[1::2]):
+        layout.count_area(layout.diffusion_area, net, (right - left) * width)
     return Strip(kind, list(nets), list(gate_nets), columns, gates, active, length, straps)
 
 

@@ -52,6 +52,20 @@ def metal_by_pin(layout, layer="Metal1"):
     return pins, obstructions
 
 
+def area(value):
+    return f"{value / kit.NM ** 2:.4f}"
+
+
+def antenna(layout, port):
+    """Gate and diffusion areas that a pin reaches, as the kit's LEF gives them."""
+    lines = []
+    if layout.gate_area.get(port):
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(layout.gate_area[port])} LAYER Metal1 ;"]
+    if layout.diffusion_area.get(port):
+        lines.append(f"    ANTENNADIFFAREA {area(layout.diffusion_area[port])} LAYER Metal1 ;")
+    return lines
+
+
 def lef(layout, schematic, spacer=False):
     width = layout.sites * kit.to_nm(kit.template()["site"]["width"])
     height = kit.to_nm(kit.template()["site"]["height"])
@@ -77,6 +91,8 @@ def lef(layout, schematic, spacer=False):
         lines.append(f"    USE {POWER.get(port, 'SIGNAL')} ;")
         if port in POWER:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna(layout, port)
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for rect in sorted(pins[port], key=lambda r: (r.y0, r.x0)):
             lines.append(f"        RECT {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)} ;")

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from knit_slice import build, schematic, views
+from knit_slice import build, kit, schematic, views
 from knit_slice.geometry import Layout, Rect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,3 +141,22 @@ def test_xor_verilog_illegal_rails(tmp_path):
             assert (y, y_n) == ("x", "x"), line
         seen.add((a, a_n, b, b_n))
     assert len(seen) == 16
+
+
+def test_antenna_areas_match_a_hand_calculation():
+    print("antenna areas of ks_xor2_1 against the strip geometry worked by hand")
+    rule = kit.rule
+    n_width, p_width, length = 600, 400, rule("Gat_a")
+    inner = rule("Cnt_a") + 2 * rule("Cnt_f")
+    end = rule("Cnt_c") + rule("Cnt_a") + rule("Cnt_f")
+    expected_gate = {"B": 2 * n_width * length, "B_N": 2 * n_width * length,
+                     "Y": p_width * length, "Y_N": p_width * length}
+    expected_diffusion = {"A": inner * n_width, "A_N": inner * n_width,
+                          "Y": 2 * end * n_width + end * p_width, "Y_N": inner * n_width + end * p_width}
+    layout = build.draw_cell("ks_xor2_1")[Path("build/gds/ks_xor2_1.gds")]
+    assert layout.gate_area == expected_gate
+    assert {net: area for net, area in layout.diffusion_area.items() if net in expected_diffusion} == \
+        expected_diffusion
+    text = build.draw_cell("ks_xor2_1")[Path("build/lef/ks_xor2_1.lef")]
+    assert "ANTENNAGATEAREA 0.1560 LAYER Metal1" in text
+    assert "ANTENNADIFFAREA 0.5440 LAYER Metal1" in text

@@ -21,7 +21,8 @@ def draw(schematic):
     r = kit.rule
     layout = new_slice(schematic.name, SITES)
     size, cap, cont_poly = r("Cnt_a"), r("M1_c1"), r("Cnt_d")
-    landing_across, landing_along = 210, 290
+    pins = kit.template()["pins"]
+    landing_across, landing_along = kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"])
     nmos = {schematic.device(n).w for n in ("MN0", "MN1", "MN2", "MN3")}
     pmos = {schematic.device(n).w for n in ("MP0", "MP1")}
     lengths = {d.l for d in schematic.devices}
