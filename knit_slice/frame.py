@@ -97,6 +97,13 @@ def check(layout, signal_pins):
     well = t()["nwell"]
     rules = kit.rule
 
+    # Put every edge on the manufacturing grid
+    grid = rules("grid")
+    for layer, rects in layout.shapes.items():
+        for rect in rects:
+            if any(value % grid for value in (rect.x0, rect.y0, rect.x1, rect.y1)):
+                problems.append(f"{layer} shape {rect} is off the {grid} nm grid")
+
     # Keep drawn devices and wiring inside the outline
     for layer in ("GatPoly.drawing", "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Cont.drawing"):
         for rect in layout.shapes.get(layer, []):

@@ -174,3 +174,13 @@ def test_device_diffusion_on_the_wrong_side_of_the_well():
     layout = new_slice("ks_case_1", SITES, pmos=False)
     layout.add("Activ.drawing", nmos)
     assert frame.check(layout, []) == [f"nMOS diffusion {nmos} lies inside the NWell"]
+
+
+# Grid
+
+def test_shape_off_the_grid():
+    print("Metal1 on the 5 nm grid and 1 nm off it")
+    on = Rect(400, 1000, 560, 1400)
+    assert problems_with("Metal1.drawing", on) == []
+    off = Rect(400, 1000, 560, 1401)
+    assert problems_with("Metal1.drawing", off) == [f"Metal1.drawing shape {off} is off the {kit.rule('grid')} nm grid"]

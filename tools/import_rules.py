@@ -14,7 +14,7 @@ OUTPUT = Path(__file__).resolve().parent.parent / "knit_slice" / "rules.toml"
 
 # Rules that the primitives, frame and cells read
 NEEDED = ("grid", "Act_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Gat_a", "Gat_b",
-          "Gat_c", "M1_a", "M1_b", "M1_c1", "M1_e", "M1_e_cr", "NW_c", "NW_d", "NW_e", "V1_a", "V1_c1", "Vn_a",
+          "Gat_c", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_cr", "NW_c", "NW_d", "NW_e", "V1_a", "V1_c1", "Vn_a",
           "Vn_c1", "pSD_c", "pSD_c1", "pSD_d", "pSD_i", "pSD_k")
 
 

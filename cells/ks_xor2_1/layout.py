@@ -3,7 +3,7 @@
 from knit_slice import kit
 from knit_slice.frame import FrameError, new_slice
 from knit_slice.geometry import box, centred
-from knit_slice.primitives import contact, device_strip, gate_pitch, poly_contact
+from knit_slice.primitives import contact, device_strip, poly_contact
 
 SITES = 8
 
@@ -20,6 +20,8 @@ B_N_PIN_ROW = 1680
 def draw(schematic):
     r = kit.rule
     layout = new_slice(schematic.name, SITES)
+    top = kit.to_nm(kit.template()["site"]["height"])
+    rail = kit.to_nm(kit.template()["rails"]["width"]) // 2
     size, cap, cont_poly = r("Cnt_a"), r("M1_c1"), r("Cnt_d")
     pins = kit.template()["pins"]
     landing_across, landing_along = kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"])
@@ -32,13 +34,12 @@ def draw(schematic):
     if PMOS_BOTTOM + p_width > PMOS_TOP_LIMIT:
         raise FrameError(f"{schematic.path}: REGEN pMOS width {p_width / 1000} um exceeds the "
                          f"{(PMOS_TOP_LIMIT - PMOS_BOTTOM) / 1000} um that the row holds under the cross-coupling")
-    pitch = gate_pitch(length)
     n_top = NMOS_BOTTOM + n_width
     gate_cap = r("Gat_c")
     poly_space = r("Gat_b")
 
-    # Place the B gate bar under the pass strip and the B_N bar over it
-    b_contact_y = 480
+    # Place the B gate bar under the pass strip, its contact M1.b clear of the rail, and the B_N bar over it
+    b_contact_y = rail + r("M1_b") + size // 2
     b_bar = (b_contact_y - size // 2 - cont_poly, b_contact_y - size // 2 - cont_poly + length)
     low_cap = NMOS_BOTTOM - b_bar[1] - poly_space
     b_n_bar = (n_top + gate_cap + poly_space, n_top + gate_cap + poly_space + length)
@@ -63,15 +64,15 @@ def draw(schematic):
     layout.add("GatPoly.drawing", centred(TRACK_B_N, b_n_contact_y, size + 2 * cont_poly, size + 2 * cont_poly))
     contact(layout, TRACK_B_N, b_n_contact_y)
 
-    # Draw the REGEN pair: Y | Y_N | VDD | Y | Y_N, drains over the strip's Y and Y_N columns
+    # Draw the REGEN pair, drains over the strip's Y and Y_N columns: Y | gate Y_N | VDD | gate Y | Y_N
     p_top = PMOS_BOTTOM + p_width
     h2_pad_y = b_n_bar[1] + poly_space + size // 2 + cont_poly
     cross_bar = (p_top + gate_cap + poly_space, p_top + gate_cap + poly_space + length)
     h1_pad_x = g2 + length // 2 + poly_space + size // 2 + cont_poly
-    h1_contact_y = kit.to_nm(3.78) - kit.to_nm(0.22) - r("M1_b") - size // 2
+    h1_contact_y = top - rail - r("M1_b") - size // 2
     regen = device_strip(layout, "p", c0, PMOS_BOTTOM, p_width, ["Y", "VDD", "Y_N"], ["Y_N", "Y"], length,
                          [(gate_cap, cross_bar[1] - p_top), (PMOS_BOTTOM - h2_pad_y, gate_cap)])
-    d0, d1, d2 = regen.columns
+    d1 = regen.columns[1]
     h1, h2 = regen.gates
 
     # Cross-couple the pair: h1 over the strip to Y_N, h2 under it to Y
@@ -86,7 +87,7 @@ def draw(schematic):
 
     # Wire Y: both strip ends through a loop under the strip, up to the pMOS drain and the h2 gate
     # Keep the loop M1.e clear of the rail, since it runs beside the rail for more than 1 um
-    loop = (kit.to_nm(0.22) + r("M1_e"), kit.to_nm(0.22) + r("M1_e") + r("M1_a"))
+    loop = (rail + r("M1_e"), rail + r("M1_e") + r("M1_a"))
     layout.rect("Metal1.drawing", c0 - size // 2, loop[0], c4 + size // 2, loop[1])
     layout.rect("Metal1.drawing", c0 - size // 2, loop[0], c0 + size // 2, regen.straps[0].y1)
     layout.rect("Metal1.drawing", c4 - size // 2, loop[0], c4 + size // 2, strip.straps[4].y1)
@@ -96,11 +97,13 @@ def draw(schematic):
     layout.rect("Metal1.drawing", c2 - size // 2, strip.straps[2].y0, c2 + size // 2, h1_contact_y + size // 2)
 
     # Wire VDD: the shared pMOS source up to the rail
-    layout.rect("Metal1.drawing", d1 - size // 2, regen.straps[1].y0, d1 + size // 2, kit.to_nm(3.78))
+    layout.rect("Metal1.drawing", d1 - size // 2, regen.straps[1].y0, d1 + size // 2, top)
 
-    # Draw the pins on their Metal2 tracks
+    # Draw the pins on their Metal2 tracks, each pad at least M1.d in area
     pad_low = strip.straps[0].y0
-    pad_high = PIN_ROW + landing_along // 2 + 75
+    grid = r("grid")
+    least = -(-r("M1_d") * kit.NM // (landing_across * grid)) * grid
+    pad_high = max(PIN_ROW + landing_along // 2, pad_low + least)
     layout.pin("A_N", box(TRACK_A_N - landing_across // 2, pad_low, TRACK_A_N + landing_across // 2, pad_high))
     layout.pin("A", box(TRACK_A - landing_across // 2, pad_low, c3 + size // 2, pad_high))
     layout.pin("Y", box(TRACK_Y - landing_across // 2, pad_low, c4 + size // 2, pad_high))
