@@ -149,3 +149,8 @@ These came up while ks_xor2_1, ks_tapfill_1 and the primitives were drawn and si
      - The schematic reader accepted an unknown pin direction, lines after ``.ENDS``, a repeated port, a fractional finger count and ``*.PININFO`` entries for pins that are not ports, and a rule table without a rule that the primitives read imported cleanly and failed later.
      - Each is now refused with a message naming the file and line, and the rule import requires every rule the code reads.
      - ``tests/test_schematic.py``, ``tests/test_import_rules.py``
+   * - D5
+     - minor
+     - When ks_xor2_1's pin pads were sized from M1.d's least area, their tops fell 1 nm off the 5 nm grid, and only signoff's drc saw it.
+     - The pads round up to the grid, and the frame rejects any shape off the grid before a view is written.
+     - signoff drc in CI; ``tests/test_frame.py::test_shape_off_the_grid``

@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import frame, kit, schematic, views
+from . import frame, schematic, views
 from .geometry import Library
 from .primitives import PrimitiveError
 from .kit import ROOT

@@ -11,6 +11,13 @@ from .primitives import NMOS, PMOS, contact, device_strip, smallest_width, tap, 
 OUTPUT = Path("build/primitives")
 ORIGIN = 1000
 
+# Room between the diffusion and the source bar, and around the tie and well, in nm
+CLEARANCE = 400
+MARGIN = 200
+
+# Metal2 and Metal3 pin pads, large enough for Mn.d's least area
+PIN_PAD = 400
+
 
 def r(name):
     return kit.rule(name)
@@ -42,29 +49,33 @@ def mos(name, kind, finger, fingers, large_tap=False, stacked=False):
     layout.rect("GatPoly.drawing", gate_x - pad // 2, bar[0], strip.gates[-1] + r("Gat_a") // 2, bar[1])
     layout.add("GatPoly.drawing", centred(gate_x, gate_y, pad, pad))
     contact(layout, gate_x, gate_y)
-    gate_metal = box(gate_x - size // 2 - cap, gate_y - size // 2, gate_x + size // 2 + cap, gate_y + size // 2 + 400)
+    gate_metal = box(gate_x - size // 2 - cap, gate_y - size // 2,
+                     gate_x + size // 2 + cap, gate_y + size // 2 + CLEARANCE)
 
     # Join the sources below the diffusion and the drains above the gate bar
-    source_bar = box(first - size // 2, ORIGIN - 400, last + size // 2, ORIGIN - 400 + r("M1_a"))
+    source_bar = box(first - size // 2, ORIGIN - CLEARANCE, last + size // 2, ORIGIN - CLEARANCE + r("M1_a"))
     layout.add("Metal1.drawing", source_bar)
     for x, net, strap in zip(strip.columns, nets, strip.straps):
         if net == "S":
             layout.rect("Metal1.drawing", x - size // 2, source_bar.y0, x + size // 2, strap.y1)
     drains = [x for x, net in zip(strip.columns, nets) if net == "D"]
     drain_y = max(bar[1], gate_y + pad // 2) + space
-    drain_bar = box(drains[0] - size // 2, drain_y, drains[-1] + size // 2, drain_y + r("M1_a") + 200)
+    drain_bar = box(drains[0] - size // 2, drain_y, drains[-1] + size // 2, drain_y + r("M1_a") + MARGIN)
     layout.add("Metal1.drawing", drain_bar)
     for x, strap in zip(drains, (s for s, n in zip(strip.straps, nets) if n == "D")):
         layout.rect("Metal1.drawing", x - size // 2, strap.y0, x + size // 2, drain_bar.y1)
 
-    # Tie the body beside the last column
-    tap_size = 640 if large_tap else None
-    tap_x = strip.active.x1 + max(r("pSD_c"), r("pSD_i")) + r("pSD_d") + 200
+    # Tie the body beside the last column: one contact on Act.d's least area, or a two by two array
+    if large_tap:
+        tap_w = tap_h = 2 * size + r("Cnt_b") + 2 * r("Cnt_c")
+    else:
+        grid = r("grid")
+        tap_w = smallest_width()
+        tap_h = -(-r("Act_d") * kit.NM // (tap_w * grid)) * grid
+    tap_x = strip.active.x1 + max(r("pSD_c"), r("pSD_i")) + r("pSD_d") + MARGIN
     tap_kind = "p" if kind == "n" else "n"
-    tap_w = tap_size or smallest_width()
-    tap_h = tap_size or 420
     body = tap(layout, tap_kind, tap_x, ORIGIN, tap_x + tap_w, ORIGIN + tap_h)
-    body_metal = box(body.x0, ORIGIN - 400, body.x1, body.y1)
+    body_metal = box(body.x0, ORIGIN - CLEARANCE, body.x1, body.y1)
     layout.add("Metal1.drawing", body_metal)
 
     # Put the pMOS in its well and implant
@@ -73,23 +84,26 @@ def mos(name, kind, finger, fingers, large_tap=False, stacked=False):
         layout.rect("pSD.drawing", strip.active.x0 - grow, strip.active.y0 - grow,
                     strip.active.x1 + grow, strip.active.y1 + grow)
         well = r("NW_c")
-        layout.rect("NWell.drawing", strip.active.x0 - well - 400, strip.active.y0 - well - 400,
-                    tap_x + tap_w + r("NW_e") + 200, drain_bar.y1 + well)
+        layout.rect("NWell.drawing", strip.active.x0 - well - CLEARANCE, strip.active.y0 - well - CLEARANCE,
+                    tap_x + tap_w + r("NW_e") + MARGIN, drain_bar.y1 + well)
 
     # Label the pins
     layout.pin("B", body_metal)
     layout.pin("S", source_bar)
     if stacked:
+        # Take the drain up through Via1 and Via2 to Metal3 and the gate through Via1 to Metal2
         layout.add("Metal1.drawing", gate_metal)
-        via_x = drains[-1] + 600
-        layout.rect("Metal1.drawing", drains[-1], drain_bar.y0, via_x + 145, drain_bar.y1)
-        via1(layout, via_x, (drain_bar.y0 + drain_bar.y1) // 2)
-        via2(layout, via_x, (drain_bar.y0 + drain_bar.y1) // 2)
-        layout.pin("D", centred(via_x, (drain_bar.y0 + drain_bar.y1) // 2, 400, 400), layer="Metal3")
-        layout.add("Metal2.drawing", centred(via_x, (drain_bar.y0 + drain_bar.y1) // 2, 400, 400))
-        gate_via_y = gate_metal.y1 - 145
+        landing = (r("V1_a") + 2 * r("V1_c1")) // 2
+        via_x = drains[-1] + CLEARANCE + MARGIN
+        via_y = (drain_bar.y0 + drain_bar.y1) // 2
+        layout.rect("Metal1.drawing", drains[-1], drain_bar.y0, via_x + landing, drain_bar.y1)
+        via1(layout, via_x, via_y)
+        via2(layout, via_x, via_y)
+        layout.add("Metal2.drawing", centred(via_x, via_y, PIN_PAD, PIN_PAD))
+        layout.pin("D", centred(via_x, via_y, PIN_PAD, PIN_PAD), layer="Metal3")
+        gate_via_y = gate_metal.y1 - landing
         via1(layout, gate_x, gate_via_y)
-        layout.pin("G", centred(gate_x, gate_via_y, 400, 400), layer="Metal2")
+        layout.pin("G", centred(gate_x, gate_via_y, PIN_PAD, PIN_PAD), layer="Metal2")
     else:
         layout.pin("D", drain_bar)
         layout.pin("G", gate_metal)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import kit
-from .geometry import box, centred
+from .geometry import centred
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
