@@ -18,6 +18,8 @@ The pins of ks_xor2_1 are listed below. A pass input is wired to the sources and
 | Y = A xor B, Y_N | output | pass output, restored by the REGEN pair |
 | VDD, VSS | supply | rails on Metal1 |
 
+Each LEF pin carries the gate and diffusion areas that it reaches, as the kit's LEF does, for the router's antenna repair.
+
 Both rails of a dual-rail pair must switch together. The Verilog model gives x on both outputs for any input state where a pair is not complementary, and signoff is told the same with `legal = "(A ^ A_N) & (B ^ B_N)"`.
 
 ## Getting started
@@ -38,7 +40,7 @@ knit-slice has no `check` subcommand. In its place, run
 
     signoff run signoff/knit_slice.toml --only drc,lvs,pex
 
-which gives DRC with the kit's KLayout deck, LVS of the Magic extraction against the schematic with Netgen, and the extracted netlist in `build/extracted/`. klayout-pex and the kit's KLayout LVS deck are not the sign-off path, and their results are not used.
+which gives DRC with the kit's KLayout deck, LVS of the Magic extraction against the schematic with Netgen, and the netlist with parasitics that signoff simulates. `signoff extract signoff/knit_slice.toml` writes that netlist to `build/extracted/CELL.spice`, which is the one to simulate. klayout-pex and the kit's KLayout LVS deck are not the sign-off path, and their results are not used.
 
 The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 and Via2) are drawn from `knit_slice/rules.toml` alone. `make signoff-primitives` draws each of them at its smallest and largest width and signs the set off in its own configuration, `signoff/primitives.toml`.
 
