@@ -93,10 +93,7 @@ class Layout:
         return gdstk.boolean(polygons, [], "or", precision=1)
 
     def to_gds(self, path):
-        import gdstk
-        library = gdstk.Library("knit_slice", unit=1e-6, precision=1e-9)
-        self.add_to(library)
-        library.write_gds(str(path))
+        Library([self]).to_gds(path)
 
     def add_to(self, library):
         import gdstk

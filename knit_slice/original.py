@@ -1,5 +1,6 @@
 """Filler originality against the kit"""
 
+import math
 import re
 from pathlib import Path
 
@@ -53,11 +54,12 @@ def placed(cell, layer_name, turn, mirror):
     import gdstk
     number, datatype = kit.layer(layer_name)
     polygons = [p.copy() for p in cell.get_polygons(layer=number, datatype=datatype)]
-    frame = gdstk.rectangle(*((outline(cell)[0], outline(cell)[1]), (outline(cell)[2], outline(cell)[3])))
+    x0, y0, x1, y1 = outline(cell)
+    frame = gdstk.rectangle((x0, y0), (x1, y1))
     for item in polygons + [frame]:
         if mirror:
             item.mirror((0, 0), (0, 1))
-        item.rotate(turn * 3.141592653589793 / 2)
+        item.rotate(turn * math.pi / 2)
     (x0, y0), _ = frame.bounding_box()
     for item in polygons:
         item.translate(-x0, -y0)
