@@ -4,11 +4,11 @@ import argparse
 import sys
 import time
 
-from . import kit
+from .layout import kit
 
 
 def cells_build(args):
-    from .build import BuildError, build, known_cells
+    from .views.build import BuildError, build, known_cells
     names = known_cells() if args.all else args.names
     if args.all and args.names:
         print("knit-slice: give cell names or --all, not both", file=sys.stderr)
@@ -24,11 +24,11 @@ def cells_build(args):
 
 
 def primitives_build(args):
-    from .primitive_cells import build
+    from .views.build import BuildError, build_primitives
     start = time.monotonic()
     try:
-        build()
-    except kit.KitError as error:
+        build_primitives()
+    except (BuildError, kit.KitError) as error:
         print(f"knit-slice: error: {error}", file=sys.stderr)
         return 1
     print(f"primitives build: done in {time.monotonic() - start:.1f} s")

@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from knit_slice import schematic  # noqa: E402
-from knit_slice.kit import KIT  # noqa: E402
+from knit_slice.layout import schematic  # noqa: E402
+from knit_slice.layout.kit import KIT  # noqa: E402
 
 CELL = ROOT / "cells" / "ks_xor2_1" / "ks_xor2_1.cdl"
 RUN_DIR = ROOT / "build" / "studies" / "review_cases"

@@ -6,8 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from knit_slice import build
-from knit_slice.build import BuildError
+from knit_slice.views import build
+from knit_slice.views.build import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"

@@ -2,9 +2,9 @@
 
 import pytest
 
-from knit_slice import frame, kit
-from knit_slice.frame import FrameError, new_slice
-from knit_slice.geometry import Rect, centred
+from knit_slice.layout import frame, kit
+from knit_slice.layout.frame import FrameError, new_slice
+from knit_slice.layout.geometry import Rect, centred
 
 SITES = 2
 STEP = 5

@@ -36,7 +36,7 @@ def kit_root():
 
 
 def rules_in_use():
-    sources = list((ROOT / "knit_slice").glob("*.py")) + list((ROOT / "cells").glob("*/layout.py"))
+    sources = list((ROOT / "knit_slice").rglob("*.py")) + list((ROOT / "cells").glob("*/layout.py"))
     names = set()
     for path in sources:
         names.update(re.findall(r'\b(?:r|rule|rules)\("(\w+)"\)', path.read_text()))

@@ -6,7 +6,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from knit_slice import build, kit, original
+from knit_slice.layout import kit
+from knit_slice.views import build, original
 
 CASES = Path(__file__).parent / "cases" / "original"
 KIT_GDS = kit.pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"

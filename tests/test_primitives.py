@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from knit_slice import kit, primitive_cells, primitives
-from knit_slice.geometry import Layout, Rect
-from knit_slice.primitives import PrimitiveError
+from knit_slice.layout import kit, primitive_cells, primitives
+from knit_slice.layout.geometry import Layout, Rect
+from knit_slice.layout.primitives import PrimitiveError
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 5

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from knit_slice import schematic
-from knit_slice.schematic import SchematicError
+from knit_slice.layout import schematic
+from knit_slice.layout.schematic import SchematicError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cdl"

@@ -8,8 +8,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from knit_slice import build, kit, schematic, views
-from knit_slice.geometry import Layout, Rect
+from knit_slice.layout import kit, schematic
+from knit_slice.views import build, lef as views
+from knit_slice.layout.geometry import Layout, Rect
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "cases" / "verilog" / "ks_xor2_1_tb.v"
@@ -18,7 +19,7 @@ STATE = re.compile(r"state ([01])([01])([01])([01]) Y ([01xz]) Y_N ([01xz])")
 
 def drawn(name):
     outputs = build.draw_cell(name)
-    return outputs[Path("build/gds") / f"{name}.gds"], outputs[Path("build/lef") / f"{name}.lef"]
+    return outputs[Path("build/gds") / f"{name}.gds"].layouts[0], outputs[Path("build/lef") / f"{name}.lef"]
 
 
 def nm(text):
@@ -153,7 +154,7 @@ def test_antenna_areas_match_a_hand_calculation():
                      "Y": p_width * length, "Y_N": p_width * length}
     expected_diffusion = {"A": inner * n_width, "A_N": inner * n_width,
                           "Y": 2 * end * n_width + end * p_width, "Y_N": inner * n_width + end * p_width}
-    layout = build.draw_cell("ks_xor2_1")[Path("build/gds/ks_xor2_1.gds")]
+    layout = build.draw_cell("ks_xor2_1")[Path("build/gds/ks_xor2_1.gds")].layouts[0]
     assert layout.gate_area == expected_gate
     assert {net: area for net, area in layout.diffusion_area.items() if net in expected_diffusion} == \
         expected_diffusion

@@ -1,8 +1,8 @@
 """ks_tapfill_1 placement"""
 
-from knit_slice import kit
-from knit_slice.frame import new_slice
-from knit_slice.primitives import contact
+from knit_slice.layout import kit
+from knit_slice.layout.frame import new_slice
+from knit_slice.layout.primitives import contact
 
 SITES = 2
 

@@ -1,9 +1,9 @@
 """ks_xor2_1 placement"""
 
-from knit_slice import kit
-from knit_slice.frame import FrameError, new_slice
-from knit_slice.geometry import box, centred
-from knit_slice.primitives import contact, device_strip, poly_contact
+from knit_slice.layout import kit
+from knit_slice.layout.frame import FrameError, new_slice
+from knit_slice.layout.geometry import box, centred
+from knit_slice.layout.primitives import contact, device_strip, poly_contact
 
 SITES = 8
 

@@ -1,8 +1,8 @@
 """ks_badpin_1 placement"""
 
-from knit_slice import kit
-from knit_slice.frame import metal1_tracks, metal2_tracks, new_slice
-from knit_slice.geometry import centred
+from knit_slice.layout import kit
+from knit_slice.layout.frame import metal1_tracks, metal2_tracks, new_slice
+from knit_slice.layout.geometry import centred
 
 SITES = 2
 OFFSET = 100

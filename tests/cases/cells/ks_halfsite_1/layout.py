@@ -1,6 +1,6 @@
 """ks_halfsite_1 placement"""
 
-from knit_slice.frame import new_slice
+from knit_slice.layout.frame import new_slice
 
 SITES = 1.5
 

@@ -1,8 +1,8 @@
 """ks_narrow_1 placement"""
 
-from knit_slice import kit
-from knit_slice.frame import new_slice
-from knit_slice.primitives import device_strip
+from knit_slice.layout import kit
+from knit_slice.layout.frame import new_slice
+from knit_slice.layout.primitives import device_strip
 
 SITES = 4
 FIRST_COLUMN = 930

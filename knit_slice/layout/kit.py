@@ -6,9 +6,10 @@ import tomllib
 from functools import lru_cache
 from pathlib import Path
 
-PACKAGE = Path(__file__).resolve().parent
+PACKAGE = Path(__file__).resolve().parent.parent
 ROOT = PACKAGE.parent
 KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"
 NM = 1000
 
 
@@ -17,12 +18,10 @@ class KitError(Exception):
 
 
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    kit = Path(root) / KIT
+    """The kit's folder under PDK_ROOT, which defaults to /opt/pdk as the README states."""
+    kit = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT) / KIT
     if not kit.is_dir():
-        raise KitError(f"{kit}: the kit is not installed")
+        raise KitError(f"{kit}: the kit is not installed; set PDK_ROOT to the folder that holds {KIT}")
     return kit
 
 

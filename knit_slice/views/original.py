@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from . import kit
+from ..layout import kit
 
 LAYERS = {"diffusion": "Activ.drawing", "poly": "GatPoly.drawing", "Metal1": "Metal1.drawing"}
 

@@ -1,14 +1,9 @@
 """Primitive sign-off layouts"""
 
-from pathlib import Path
-
 from . import kit
-from .build import write_all
 from .geometry import Layout, box, centred
-from .kit import ROOT
 from .primitives import NMOS, PMOS, contact, device_strip, smallest_width, tap, via1, via2
 
-OUTPUT = Path("build/primitives")
 ORIGIN = 1000
 
 # Room between the diffusion and the source bar, and around the tie and well, in nm
@@ -128,13 +123,3 @@ def catalogue():
         "prim_vias": ("n", least, 1, False, True),
     }
 
-
-def build(root=ROOT, log=print):
-    outputs = {}
-    for name, (kind, finger, fingers, large_tap, stacked) in catalogue().items():
-        layout, netlist = mos(name, kind, finger, fingers, large_tap, stacked)
-        outputs[OUTPUT / f"{name}.gds"] = layout
-        outputs[OUTPUT / f"{name}.cdl"] = netlist
-        log(f"primitives build: drew {name}")
-    write_all(outputs, Path(root))
-    return sorted(outputs)

@@ -1,20 +1,20 @@
 """Cell views build"""
 
 import importlib.util
-import os
-import shutil
-import tempfile
 import time
 from pathlib import Path
 
-from . import frame, schematic, views
-from .geometry import Library
-from .primitives import PrimitiveError
-from .kit import ROOT
+from ..layout import frame, primitive_cells, schematic
+from ..layout.kit import ROOT
+from ..layout.primitives import PrimitiveError
+from . import lef as lef_view
+from .gds import Library
+from .install import InstallError, write_all
 
 CELLS = ROOT / "cells"
 SUPPLIES = ("VDD", "VSS")
 SPACERS = {"ks_tapfill_1"}
+PRIMITIVES = Path("build/primitives")
 
 
 class BuildError(Exception):
@@ -61,12 +61,12 @@ def draw_cell(name, cells=CELLS):
     if problems:
         raise BuildError(f"{cells / name / 'layout.py'}: the slice frame rejects {name}:\n  " + "\n  ".join(problems))
     try:
-        lef = views.lef(layout, circuit, spacer=name in SPACERS)
+        lef = lef_view.lef(layout, circuit, spacer=name in SPACERS)
     except ValueError as error:
         raise BuildError(f"{cells / name / 'layout.py'}: {error}") from None
-    verilog = f"// {views.HEADER} from cells/{name}/{name}.v\n" + function_model(name, cells)
+    verilog = f"// {lef_view.HEADER} from cells/{name}/{name}.v\n" + function_model(name, cells)
     return {
-        Path("build/gds") / f"{name}.gds": layout,
+        Path("build/gds") / f"{name}.gds": Library([layout]),
         Path("build/cdl") / f"{name}.cdl": source.read_text(),
         Path("build/lef") / f"{name}.lef": lef,
         Path("build/verilog") / f"{name}.v": verilog,
@@ -77,28 +77,6 @@ def committed(relative):
     """The committed folder of a view written under build/, or None for build-only views."""
     folder = relative.parts[1] if len(relative.parts) > 2 and relative.parts[0] == "build" else None
     return Path(folder) / relative.name if folder in ("lef", "verilog") else None
-
-
-def write_all(outputs, root):
-    """Write every view through a staging folder, so a failure leaves nothing half written."""
-    if not Path(root).is_dir():
-        raise BuildError(f"{root}: the output folder does not exist")
-    staging = Path(tempfile.mkdtemp(prefix=".knit-slice-build.", dir=root))
-    try:
-        staged = []
-        for relative, content in outputs.items():
-            target = staging / relative
-            target.parent.mkdir(parents=True, exist_ok=True)
-            if isinstance(content, str):
-                target.write_text(content)
-            else:
-                content.to_gds(target)
-            staged.append((target, root / relative))
-        for target, final in staged:
-            final.parent.mkdir(parents=True, exist_ok=True)
-            os.replace(target, final)
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
 
 
 def build(names, root=ROOT, log=print, install=True, cells=CELLS):
@@ -117,13 +95,31 @@ def build(names, root=ROOT, log=print, install=True, cells=CELLS):
         log(f"cells build: drew {name} in {time.monotonic() - start:.2f} s")
     # Gather every cell into one library GDS when the whole set is built
     if sorted(names) == known:
-        layouts = [v for p, v in outputs.items() if p.suffix == ".gds"]
+        layouts = [layout for p, v in outputs.items() if p.suffix == ".gds" for layout in v.layouts]
         outputs[Path("build/gds") / "knit_slice.gds"] = Library(layouts)
 
     # Install LEF and Verilog into their committed folders too, unless only a rebuild to compare is wanted
     if install:
         outputs.update({committed(p): v for p, v in list(outputs.items()) if committed(p)})
-    write_all(outputs, Path(root))
+    try:
+        write_all(outputs, Path(root))
+    except InstallError as error:
+        raise BuildError(str(error)) from None
     for relative in outputs:
         log(f"cells build: wrote {relative}")
+    return sorted(outputs)
+
+
+def build_primitives(root=ROOT, log=print):
+    """Draw every primitive sign-off layout with its netlist under build/primitives/."""
+    outputs = {}
+    for name, (kind, finger, fingers, large_tap, stacked) in primitive_cells.catalogue().items():
+        layout, netlist = primitive_cells.mos(name, kind, finger, fingers, large_tap, stacked)
+        outputs[PRIMITIVES / f"{name}.gds"] = Library([layout])
+        outputs[PRIMITIVES / f"{name}.cdl"] = netlist
+        log(f"primitives build: drew {name}")
+    try:
+        write_all(outputs, Path(root))
+    except InstallError as error:
+        raise BuildError(str(error)) from None
     return sorted(outputs)

@@ -1,0 +1,1 @@
+"""Layout stage: kit rules, template, primitives and the slice frame"""

@@ -1,0 +1,1 @@
+"""SPICE stage: decks, runs, measurements and corners"""

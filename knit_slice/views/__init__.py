@@ -1,0 +1,1 @@
+"""Views stage: GDS, CDL, LEF and Verilog writers and the cell build"""
