@@ -4,6 +4,7 @@ import importlib.util
 import json
 import os
 import re
+import stat
 import tomllib
 from pathlib import Path
 
@@ -25,14 +26,46 @@ FAILURES = [
     ("value_null.json", "rule M1_a has no numeric value (None)"),
     ("value_boolean.json", "rule Gat_a has no numeric value (True)"),
     ("value_nan.json", "rule Cnt_a has no numeric value (nan)"),
+    ("value_huge_integer.json", f"rule AFil_g_w has no numeric value (1{'0' * 400})"),
+    ("value_long_number.json", "not a JSON rule table (Exceeds the limit (4300 digits)"),
     ("missing_gat_a.json", "rule Gat_a is missing"),
+    ("name_dotted.json", "rule name 'M1.a' is not usable as a key"),
+    ("name_accented.json", "rule name 'M1_\u00e9' is not usable as a key"),
+    ("duplicate_rule.json", "rule Cnt_a is given more than once"),
+    ("duplicate_unread_rule.json", "rule AFil_g_w is given more than once"),
+    ("duplicate_rules.json", "rules Cnt_a, M1_a are given more than once"),
+    ("duplicate_table.json", "key drc_rules is given more than once"),
+    ("grid_zero.json", "rule grid is 0 um, not a positive whole number of nanometres"),
+    ("grid_negative.json", "rule grid is -0.005 um, not a positive whole number of nanometres"),
+    ("grid_tenth_nm.json", "rule grid is 0.0001 um, not a positive whole number of nanometres"),
+    ("grid_part_nm.json", "rule grid is 0.0015 um, not a positive whole number of nanometres"),
+    ("grid_past_bound.json", "rule grid is 0.011 um, above the 0.01 um bound for the grid"),
+    ("length_zero.json", "rule Cnt_a is 0 um, not a positive length"),
+    ("length_negative.json", "rule Cnt_a is -0.16 um, not a positive length"),
+    ("length_160um.json", "rule Cnt_a is 160 um, above the 3.78 um row height of the slice template"),
+    ("length_past_bound.json", "rule M1_e_cr is 3.785 um, above the 3.78 um row height of the slice template"),
+    ("length_off_grid.json", "rule Cnt_a is 0.162 um, off the 0.005 um grid"),
+    ("area_zero.json", "rule Act_d is 0.0 um^2, not a positive area"),
+    ("area_negative.json", "rule pSD_k is -0.25 um^2, not a positive area"),
+    ("area_past_bound.json", "rule pSD_k is 1.001 um^2, above the 1.0 um^2 bound for a needed area"),
+    ("area_off_step.json", "rule Act_d is 0.1225 um^2, not a whole number of 0.001 um^2"),
+]
+
+# Tables at or inside each limit, with the rule that sits there
+PASSES = [
+    ("grid_one_nm.json", "grid", 0.001),
+    ("grid_at_bound.json", "grid", 0.01),
+    ("length_at_bound.json", "M1_e_cr", 3.78),
+    ("area_least.json", "M1_d", 0.001),
+    ("area_at_bound.json", "pSD_k", 1.0),
+    ("unread_rules.json", "Ant_a", 200),
+    ("unread_rules.json", "AFil_h", 0.0),
+    ("unread_rules.json", "Pad_i", -1.5),
 ]
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's rule table cannot be read"
-    return root
+    return os.environ.get("PDK_ROOT") or tool.DEFAULT_PDK_ROOT
 
 
 def rules_in_use():
@@ -61,6 +94,10 @@ def assert_untouched(output, existing):
         assert names == []
 
 
+def mode_of(path):
+    return stat.S_IMODE(path.stat().st_mode)
+
+
 # Kit table
 
 def test_kit_table_holds_every_rule_in_use():
@@ -72,6 +109,14 @@ def test_kit_table_holds_every_rule_in_use():
     assert "LBE_h" in open_rules
 
 
+def test_every_rule_in_use_has_a_kind():
+    print("comparing the rules the package reads with the tool's needed rules")
+    assert sorted(rules_in_use() ^ set(tool.NEEDED)) == []
+    assert set(tool.NEEDED.values()) == {"grid", "length", "area"}
+    assert sorted(name for name, kind in tool.NEEDED.items() if kind == "area") == ["Act_d", "M1_d", "pSD_k"]
+    assert [name for name, kind in tool.NEEDED.items() if kind == "grid"] == ["grid"]
+
+
 def test_main_writes_the_kit_table(tmp_path):
     print("importing the kit's table into a fresh file")
     output = tmp_path / "rules.toml"
@@ -80,12 +125,27 @@ def test_main_writes_the_kit_table(tmp_path):
     raw = json.loads(tool.kit_table(kit_root()).read_text())["drc_rules"]
     assert data["kit"] == "ihp-sg13g2"
     assert data["rules"] == {name: value for name, value in raw.items() if value != "No value"}
+    assert output.read_bytes() == (ROOT / "knit_slice" / "rules.toml").read_bytes()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["rules.toml"]
 
 
 def test_committed_table_is_the_tools_output():
     print("comparing knit_slice/rules.toml with a fresh render of the kit's table")
     table, open_rules = tool.read_table(tool.kit_table(kit_root()))
     assert (ROOT / "knit_slice" / "rules.toml").read_text() == tool.render(table, open_rules)
+
+
+# Limits
+
+@pytest.mark.parametrize("case, name, value", PASSES, ids=[f"{case}-{name}" for case, name, _ in PASSES])
+def test_rule_at_its_limit_is_copied(tmp_path, case, name, value):
+    print(f"importing {case}, which holds {name} = {value}")
+    output = tmp_path / "rules.toml"
+    assert tool.main(["--table", str(CASES / case), "--output", str(output)]) == 0
+    raw = json.loads((CASES / case).read_text())["drc_rules"]
+    data = tomllib.loads(output.read_text())
+    assert data["rules"][name] == value and type(data["rules"][name]) is type(value)
+    assert data["rules"] == {rule: number for rule, number in raw.items() if number != "No value"}
 
 
 # Open rules
@@ -123,18 +183,17 @@ def test_missing_table_fails_and_writes_nothing(tmp_path, capsys, existing):
     source = tmp_path / "absent.json"
     output = prepare(tmp_path, existing)
     assert tool.main(["--table", str(source), "--output", str(output)]) == 1
-    assert f"{source}: the kit's rule table is missing" in capsys.readouterr().err
+    assert f"import_rules: error: {source}: the kit's rule table is missing" in capsys.readouterr().err
     assert_untouched(output, existing)
 
 
-@pytest.mark.parametrize("existing", [False, True], ids=["no_output", "old_output"])
-def test_unset_pdk_root_fails_and_writes_nothing(tmp_path, capsys, monkeypatch, existing):
-    print("importing with PDK_ROOT unset")
+def test_unset_pdk_root_reads_the_default_kit(tmp_path, monkeypatch):
+    print("importing with PDK_ROOT unset, from /opt/pdk")
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    output = prepare(tmp_path, existing)
-    assert tool.main(["--output", str(output)]) == 1
-    assert "PDK_ROOT is not set" in capsys.readouterr().err
-    assert_untouched(output, existing)
+    assert tool.kit_table(None) == Path("/opt/pdk") / "ihp-sg13g2" / tool.TABLE
+    output = tmp_path / "rules.toml"
+    assert tool.main(["--output", str(output)]) == 0
+    assert output.read_text() == (ROOT / "knit_slice" / "rules.toml").read_text()
 
 
 def test_pdk_root_without_the_kit_fails(tmp_path, capsys, monkeypatch):
@@ -144,7 +203,7 @@ def test_pdk_root_without_the_kit_fails(tmp_path, capsys, monkeypatch):
     output = prepare(tmp_path, existing=False)
     assert tool.main(["--output", str(output)]) == 1
     expected = tmp_path / "ihp-sg13g2" / tool.TABLE
-    assert f"{expected}: the kit's rule table is missing" in capsys.readouterr().err
+    assert f"import_rules: error: {expected}: the kit's rule table is missing" in capsys.readouterr().err
     assert_untouched(output, existing=False)
 
 
@@ -153,5 +212,46 @@ def test_table_without_a_primitive_rule_fails(tmp_path, capsys):
     source = CASES / "missing_cnt_c.json"
     output = prepare(tmp_path, existing=False)
     assert tool.main(["--table", str(source), "--output", str(output)]) == 1
-    assert f"{source}: rule Cnt_c is missing" in capsys.readouterr().err
+    assert f"import_rules: error: {source}: rule Cnt_c is missing" in capsys.readouterr().err
     assert_untouched(output, existing=False)
+
+
+@pytest.mark.parametrize("existing", [False, True], ids=["no_output", "old_output"])
+def test_output_that_is_a_folder_fails_and_leaves_nothing(tmp_path, capsys, existing):
+    print("importing good.json onto a path that is a folder")
+    folder = tmp_path / "out"
+    folder.mkdir()
+    output = folder / "rules.toml"
+    output.mkdir()
+    if existing:
+        (output / "kept").write_text(PREVIOUS)
+    assert tool.main(["--table", str(CASES / "good.json"), "--output", str(output)]) == 1
+    assert f"import_rules: error: {output}: cannot write the rule table (" in capsys.readouterr().err
+    assert sorted(path.name for path in folder.iterdir()) == ["rules.toml"]
+    assert sorted(path.name for path in output.iterdir()) == (["kept"] if existing else [])
+
+
+# File mode
+
+@pytest.mark.parametrize("mode", [0o644, 0o640, 0o664], ids=["644", "640", "664"])
+def test_rewrite_keeps_the_file_mode(tmp_path, mode):
+    print(f"importing good.json over a rules.toml of mode {mode:o}")
+    output = prepare(tmp_path, existing=True)
+    output.chmod(mode)
+    assert tool.main(["--table", str(CASES / "good.json"), "--output", str(output)]) == 0
+    assert mode_of(output) == mode
+    assert output.read_text().startswith("# Generated by tools/import_rules.py")
+    assert sorted(path.name for path in output.parent.iterdir()) == ["rules.toml"]
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o027, 0o640), (0o077, 0o600)], ids=["022", "027", "077"])
+def test_new_file_takes_the_umask(tmp_path, umask, mode):
+    print(f"importing good.json into a new rules.toml under umask {umask:03o}")
+    output = prepare(tmp_path, existing=False)
+    previous = os.umask(umask)
+    try:
+        assert tool.main(["--table", str(CASES / "good.json"), "--output", str(output)]) == 0
+    finally:
+        os.umask(previous)
+    assert mode_of(output) == mode
+    assert sorted(path.name for path in output.parent.iterdir()) == ["rules.toml"]
