@@ -1,0 +1,105 @@
+"""Deck writer"""
+
+from dataclasses import dataclass
+
+from ..layout import schematic
+from .errors import SpiceError
+from .kit import MODELS
+
+# Thresholds of the kit's Liberty
+DELAY_FRACTION = 0.5
+SLEW_FRACTIONS = (0.2, 0.8)
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    measures: list
+
+
+def level(vdd, fraction=DELAY_FRACTION):
+    return f"{fraction * vdd:.6g}"
+
+
+def delay_measure(name, trig, trig_edge, targ, targ_edge, vdd, fraction=DELAY_FRACTION):
+    return (
+        f".meas tran {name} trig v({trig}) val={level(vdd)} {trig_edge}=1"
+        f" targ v({targ}) val={level(vdd, fraction)} {targ_edge}=1"
+    )
+
+
+def slew_measure(name, node, edge, vdd):
+    low, high = SLEW_FRACTIONS
+    start, end = (low, high) if edge == "rise" else (high, low)
+    return (
+        f".meas tran {name} trig v({node}) val={level(vdd, start)} {edge}=1"
+        f" targ v({node}) val={level(vdd, end)} {edge}=1"
+    )
+
+
+def charge_measure(name, source, start, stop):
+    return f".meas tran {name} integ i({source}) from={start:.6g} to={stop:.6g}"
+
+
+def ramp(vdd, rising, edges, ramp_time):
+    """A straight 0-100% ramp at each edge time, alternating direction from the first."""
+    value, other = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [(0.0, value)]
+    for start in edges:
+        points += [(start, value), (start + ramp_time, other)]
+        value, other = other, value
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def supplies(corner):
+    return [f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0"]
+
+
+def measure_names(name, measures):
+    names = []
+    for statement in measures:
+        words = statement.split()
+        if len(words) < 3 or words[0].lower() not in (".meas", ".measure"):
+            raise SpiceError(f"deck {name}: not a measure statement: {statement!r}")
+
+        # Compare in lower case, as ngspice prints every name
+        names.append(words[2].lower())
+    repeated = sorted({item for item in names if names.count(item) > 1})
+    if repeated:
+        raise SpiceError(f"deck {name}: measurement {', '.join(repeated)} appears twice")
+    return names
+
+
+def deck(name, title, corner, body, measures, step, stop, includes=()):
+    """A transient deck, loading the kit's models when a corner is given."""
+    names = measure_names(name, measures)
+    lines = [f"* {title}"]
+    if corner:
+        lines += [f".lib {MODELS} {corner.models}", *(f".include {item}" for item in includes)]
+        lines += [f".temp {corner.temperature:g}"]
+    lines += ["", *body, "", f".tran {step:g} {stop:g}", "", *measures, ""]
+
+    # Hold ngspice to one thread, since its OpenMP default is two
+    lines += [".control", "set num_threads=1", ".endc", ".end", ""]
+    return Deck(name, "\n".join(lines), names)
+
+
+def cell_subcircuit(path):
+    """A schematic as an ngspice subcircuit."""
+    try:
+        cell = schematic.read(path)
+    except schematic.SchematicError as error:
+        raise SpiceError(str(error)) from None
+    if not cell.devices:
+        raise SpiceError(f"{path}: {cell.name} has no devices")
+
+    # Call the kit's devices as subcircuit instances, as ngspice needs
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.append(
+            f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model}"
+            f" w={device.w:.6g} l={device.l:.6g} ng={device.ng} m={device.m}"
+        )
+    lines.append(".ends")
+    return "\n".join(lines)

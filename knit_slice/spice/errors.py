@@ -1,0 +1,5 @@
+"""SPICE stage errors"""
+
+
+class SpiceError(Exception):
+    pass
