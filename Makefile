@@ -1,8 +1,11 @@
 # knit-slice build and test targets
 
-PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 VENV ?= .venv
 BIN := $(VENV)/bin
+CI_STAGES := setup test cells-timed signoff-primitives signoff
+VERDICT := build/ci/knit_slice.signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
@@ -10,12 +13,9 @@ export PDK ?= ihp-sg13g2
 
 all: cells
 
-$(BIN)/knit-slice: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
-
-setup: $(BIN)/knit-slice
+# Pick the Python that pyproject.toml allows, or the one PYTHON names, and refresh the venv when it does not match
+setup:
+	@python3 tools/setup_venv.py --venv '$(VENV)' $(if $(PYTHON),--python '$(PYTHON)')
 
 rules: setup
 	$(BIN)/python tools/import_rules.py
@@ -35,15 +35,41 @@ signoff-primitives: primitives
 # Rebuild views under build/ only, so signoff's rebuilt check compares them with the committed ones
 signoff: setup
 	$(BIN)/knit-slice cells build --all --no-install
-	signoff run signoff/knit_slice.toml
+	@mkdir -p $(dir $(VERDICT))
+	signoff run signoff/knit_slice.toml 2>&1 | tee $(VERDICT)
 
-ci: setup
-	@for stage in test cells-timed signoff-primitives signoff; do \
+# Stop at the first stage that fails, then end on the pending list and the library's verdict.
+# CI_STARTED, when set, is the start of the whole run in seconds since the epoch.
+ci:
+	@rm -rf $(dir $(VERDICT)); \
+	started=$${CI_STARTED:-$$(date +%s)}; \
+	failed=; \
+	for stage in $(CI_STAGES); do \
 	    start=$$(date +%s); \
 	    echo "ci: stage $$stage"; \
-	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    if ! $(MAKE) --no-print-directory $$stage; then \
+	        failed=$$stage; \
+	        echo "ci: stage $$stage failed after $$(( $$(date +%s) - start )) s"; \
+	        break; \
+	    fi; \
 	    echo "ci: stage $$stage took $$(( $$(date +%s) - start )) s"; \
-	done
+	done; \
+	status=$${failed:+1}; \
+	echo "ci: whole run took $$(( $$(date +%s) - started )) s"; \
+	echo; \
+	echo "ci: open items in signoff/pending"; \
+	cat signoff/pending || status=1; \
+	echo; \
+	last=$$(tail -n 1 $(VERDICT) 2>/dev/null); \
+	case "$$last" in \
+	    "SIGNOFF PASS"* | "SIGNOFF OPEN"*) echo "$$last" ;; \
+	    "SIGNOFF "*) status=1; echo "$$last" ;; \
+	    *) status=1; \
+	       if [ -f $(VERDICT) ]; then echo "ci: knit_slice has no verdict, because signoff run ended without a SIGNOFF line"; \
+	       elif [ -n "$$failed" ]; then echo "ci: knit_slice has no verdict, because stage $$failed failed"; \
+	       else echo "ci: knit_slice has no verdict, because signoff run left no output"; fi ;; \
+	esac; \
+	exit $${status:-0}
 
 # Time the main job alone, under build/ so the committed views stay as they are
 cells-timed: setup

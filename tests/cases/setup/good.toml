@@ -1,0 +1,3 @@
+[project]
+name = "knit-slice"
+requires-python = ">=3.11,<3.12"

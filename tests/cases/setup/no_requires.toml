@@ -1,0 +1,3 @@
+[project]
+name = "knit-slice"
+version = "0.1.0"
