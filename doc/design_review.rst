@@ -154,3 +154,83 @@ These came up while ks_xor2_1, ks_tapfill_1 and the primitives were drawn and si
      - When ks_xor2_1's pin pads were sized from M1.d's least area, their tops fell 1 nm off the 5 nm grid, and only signoff's drc saw it.
      - The pads round up to the grid, and the frame rejects any shape off the grid before a view is written.
      - signoff drc in CI; ``tests/test_frame.py::test_shape_off_the_grid``
+
+Findings of the first user review
+---------------------------------
+
+The first slices were tried as a new user would try them, and the build was probed with bad inputs, interrupted runs and a read-only checkout. Each probe now has a test that failed before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - U1
+     - serious
+     - A layout with Activ or Via1 outside the slice outline was accepted, and its views were installed.
+     - The frame holds every drawn layer and every label to the outline. The only regions past it are the ones the template draws itself, the rails on Metal1, the tie rows on Activ and Cont, the tie and pMOS implants and the NWell, each from its template numbers.
+     - ``tests/test_frame.py::test_every_layer_is_held_to_the_outline``, ``test_template_regions_past_the_outline``, ``test_rail_region_is_only_for_its_own_layers``, ``test_label_outside_the_outline``; ``tests/test_build.py::test_shape_past_the_outline_fails``
+   * - U2
+     - serious
+     - A pin drawn for a net that is not a port of the CDL was accepted, and its metal was in neither a PIN nor the OBS of the LEF.
+     - The frame refuses a pin of a net that is not a port, and, as before, a signal port without a pin.
+     - ``tests/test_frame.py::test_pin_of_a_net_that_is_not_a_port``; ``tests/test_build.py::test_pin_that_is_not_a_port_fails``, ``test_port_without_a_pin_fails``
+   * - U3
+     - serious
+     - A ``.PININFO`` whose directions contradict the Verilog model, a ``.SUBCKT`` port order that differs from the model's, and a model with another module name or other ports were all accepted.
+     - The build reads the model's module name, port order and directions and refuses any difference from the schematic's signal ports. It also holds each pin kind in ``cell.toml`` to the schematic's direction.
+     - ``tests/test_build.py::test_verilog_that_disagrees_with_the_schematic_fails``, ``test_pin_kind_that_disagrees_with_the_schematic_fails``; ``tests/test_verilog.py``; ``tests/test_cell.py``
+   * - U4
+     - minor
+     - A placement script that raised, had a syntax error or returned None from ``draw()`` ended in a Python traceback.
+     - The build turns any failure of the script into one line that names the script and the problem, and the CLI exits with 1.
+     - ``tests/test_build.py::test_failing_placement_script_gives_one_line``, ``test_placement_syntax_error_names_its_line``, ``test_cli_prints_one_line_for_a_failing_script``
+   * - U5
+     - minor
+     - A ``*.PININFO`` line before ``.SUBCKT`` was ignored, and a length without its unit (``l=130.00``, read as 130 m) was blamed on the layout.
+     - The reader refuses ``*.PININFO`` before ``.SUBCKT`` or after ``.ENDS``, and any width or length outside 10 nm to 100 um, at its line in the CDL.
+     - ``tests/test_schematic.py``, cases ``pininfo_before_subckt``, ``pininfo_after_ends``, ``length_without_unit``, ``width_past_range``, ``length_below_range`` and ``sizes_at_range``
+   * - U6
+     - minor
+     - ``cells build ks_xor2_1 ks_xor2_1`` drew the cell twice and reported two cells.
+     - A repeated name is drawn and counted once.
+     - ``tests/test_build.py::test_cell_named_twice_is_drawn_once``, ``test_cli_counts_a_cell_named_twice_once``
+   * - U9
+     - serious
+     - ``tools/import_rules.py`` accepted a needed rule of -0.16, 0 or 160 um, a grid of 0.0001 um and a duplicate key, so the next build failed in a cell or divided by zero. It also changed the mode of ``rules.toml`` to 0600.
+     - Each rule that the package reads has a kind. A length must be positive, on the grid and no longer than the template's row height, an area positive and at most 1 um\ :sup:`2`, and the grid a whole number of nanometres up to 10 nm. A repeated key is refused. The table is rewritten with its old mode, and a refused table leaves the file as it was.
+     - ``tests/test_import_rules.py``
+   * - U10
+     - minor
+     - The README's commands ran ``knit-slice``, which is only on PATH inside ``.venv/bin``, and outside make the tools stopped with "PDK_ROOT is not set" although the README gives a default.
+     - PDK_ROOT defaults to ``/opt/pdk`` in the package, the rule import and the SPICE stage, and the README says how to reach the command.
+     - ``tests/test_import_rules.py::test_unset_pdk_root_reads_the_default_kit``; ``tests/test_spice.py::test_kit_files_default_without_pdk_root``
+   * - U13
+     - minor
+     - Several tests could not fail. One asserted that the filler comparison covered the fillers it had been given, and six failure tests matched a single word without the file that the message must name.
+     - The filler test holds the comparison to a fixed list of the kit's six spacer cells, and each failure test asserts the whole message with its file.
+     - ``tests/test_original.py``; ``tests/test_review_cases.py::test_main_fails_without_the_kit``; ``tests/test_spice.py::test_cell_subcircuit_fails_on_a_missing_schematic``
+   * - U14
+     - minor
+     - With PDK_ROOT unset, ``tests/test_original.py`` called the kit at import, so collection stopped and no test ran.
+     - No test module touches the kit at import. A test that needs the kit fails by itself with a message naming the kit folder.
+     - ``tests/test_collection.py``
+   * - U15
+     - minor
+     - ``knit_slice/`` was one flat package, and the primitive layouts imported the writer of the cell build, against the stage order of the plan.
+     - The package has the stage subpackages ``layout``, ``views`` and ``spice``, each importing only from the stages above it. The primitive layouts are drawn in ``layout`` and written by the build in ``views``.
+     - ``tests/test_stages.py``
+   * - U16
+     - minor
+     - Placement scripts typed the Metal2 tracks, the Metal1 pin rows, the site width and the row height that the frame already knows.
+     - Each cell keeps only its choices, such as the track index of each pin, and takes every position from the frame. Each cell has a ``cell.toml`` with its sites, class, dual-rail pairs and pin kinds, which the build and the README's generated tables read.
+     - ``tests/test_cell.py``; ``tests/test_tables.py``; the committed LEF files, which the rebuilt cells match byte for byte in signoff's ``rebuilt`` check
+   * - U17
+     - minor
+     - The deck writer, runner, measure parser and hand check lived in one study, which also read the locked corners at import.
+     - They form the ``spice`` stage, shared by the study and the characteriser to come. The corners are read when asked for.
+     - ``tests/test_spice.py``; ``tests/test_review_cases.py::test_import_reads_no_limits``

@@ -1,6 +1,8 @@
 """Tests of the cell views build"""
 
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -11,6 +13,7 @@ from knit_slice.views.build import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
+PLACEMENT = ROOT / "tests" / "cases" / "placement"
 CELLS = ["ks_tapfill_1", "ks_xor2_1"]
 
 
@@ -32,14 +35,40 @@ def assert_empty(folder):
     assert sorted(path.name for path in folder.iterdir()) == []
 
 
+def xor_copy(tmp_path, case=None, replace=None):
+    """A copy of ks_xor2_1 with a placement case appended to layout.py, or a replaced line in one source."""
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells" / "ks_xor2_1", cells / "ks_xor2_1")
+    if case:
+        script = cells / "ks_xor2_1" / "layout.py"
+        script.write_text(script.read_text() + (PLACEMENT / case).read_text())
+    if replace:
+        source, old, new = replace
+        path = cells / "ks_xor2_1" / source
+        text = path.read_text()
+        assert text.count(old) == 1, (source, old)
+        path.write_text(text.replace(old, new))
+    output = tmp_path / "out"
+    output.mkdir()
+    return cells, output
+
+
+def refused(tmp_path, case=None, replace=None):
+    cells, output = xor_copy(tmp_path, case, replace)
+    with pytest.raises(BuildError) as caught:
+        build.build(["ks_xor2_1"], root=output, log=print, cells=cells)
+    assert_empty(output)
+    return str(caught.value), cells / "ks_xor2_1"
+
+
 # Failures
 
 def test_unknown_cell_fails_and_writes_nothing(tmp_path):
     print("building the unknown cell nosuch")
     with pytest.raises(BuildError) as caught:
         build.build(["nosuch"], root=tmp_path, log=print)
-    assert str(caught.value) == (f"unknown cell nosuch: {ROOT / 'cells' / 'nosuch'} holds no layout.py and CDL; "
-                                 "known cells: ks_tapfill_1, ks_xor2_1")
+    assert str(caught.value) == (f"unknown cell nosuch: {ROOT / 'cells' / 'nosuch'} holds no layout.py, CDL and "
+                                 "cell.toml; known cells: ks_tapfill_1, ks_xor2_1")
     assert_empty(tmp_path)
 
 
@@ -59,17 +88,113 @@ def test_garbled_schematic_fails_and_writes_nothing(tmp_path):
     assert_empty(output)
 
 
-@pytest.mark.parametrize("name, problem", [
-    ("ks_badpin_1", "the slice frame rejects ks_badpin_1:\n  "
-                    "pin A holds no Via1 landing on a Metal2 and a usable Metal1 track"),
-    ("ks_halfsite_1", "ks_halfsite_1: a slice is a whole number of sites, not 1.5"),
-])
-def test_frame_rejection_fails_and_writes_nothing(tmp_path, name, problem):
-    print(f"building the case cell {name}")
+def test_frame_rejection_fails_and_writes_nothing(tmp_path):
+    print("building the case cell ks_badpin_1")
     with pytest.raises(BuildError) as caught:
-        build.build([name], root=tmp_path, log=print, cells=CASES)
-    assert str(caught.value) == f"{CASES / name / 'layout.py'}: {problem}"
+        build.build(["ks_badpin_1"], root=tmp_path, log=print, cells=CASES)
+    assert str(caught.value) == (f"{CASES / 'ks_badpin_1' / 'layout.py'}: the slice frame rejects ks_badpin_1:\n  "
+                                 "pin A holds no Via1 landing on a Metal2 and a usable Metal1 track")
     assert_empty(tmp_path)
+
+
+def test_fractional_sites_fail_and_write_nothing(tmp_path):
+    print("building the case cell ks_halfsite_1 of 1.5 sites")
+    with pytest.raises(BuildError) as caught:
+        build.build(["ks_halfsite_1"], root=tmp_path, log=print, cells=CASES)
+    assert str(caught.value) == f"{CASES / 'ks_halfsite_1' / 'cell.toml'}: sites is a whole number of sites, not 1.5"
+    assert_empty(tmp_path)
+
+
+# Shapes past the outline
+
+@pytest.mark.parametrize("case, shape", [
+    ("activ_outside.py", "Activ.drawing shape Rect(x0=3900, y0=1000, x1=4200, y1=1300)"),
+    ("via1_outside.py", "Via1.drawing shape Rect(x0=-190, y0=1585, x1=0, y1=1775)"),
+])
+def test_shape_past_the_outline_fails(tmp_path, case, shape):
+    print(f"building ks_xor2_1 with {case}")
+    message, folder = refused(tmp_path, case)
+    assert message == (f"{folder / 'layout.py'}: the slice frame rejects ks_xor2_1:\n  "
+                       f"{shape} leaves the slice outline")
+
+
+# Pins and ports
+
+def test_pin_that_is_not_a_port_fails(tmp_path):
+    print("building ks_xor2_1 with a pin Z that the schematic lacks")
+    message, folder = refused(tmp_path, "pin_not_a_port.py")
+    assert message == (f"{folder / 'layout.py'}: the slice frame rejects ks_xor2_1:\n  "
+                       "pin Z is not a port of the schematic")
+
+
+def test_port_without_a_pin_fails(tmp_path):
+    print("building ks_xor2_1 whose Y_N metal is not marked as a pin")
+    message, folder = refused(tmp_path, "port_without_pin.py")
+    assert message == (f"{folder / 'layout.py'}: the slice frame rejects ks_xor2_1:\n  "
+                       "pin Y_N is not drawn on Metal1")
+
+
+@pytest.mark.parametrize("replace, problem", [
+    (("ks_xor2_1.cdl", "*.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O", "*.PININFO A:O A_N:I B:I B_N:I Y:I Y_N:O"),
+     "port A has direction I, but {cdl} gives it O"),
+    (("ks_xor2_1.cdl", ".SUBCKT ks_xor2_1 A A_N B", ".SUBCKT ks_xor2_1 A_N A B"),
+     "the ports (A, A_N, B, B_N, Y, Y_N) differ from the signal ports of {cdl} (A_N, A, B, B_N, Y, Y_N)"),
+    (("ks_xor2_1.v", "module ks_xor2_1 (", "module ks_xor2_2 ("),
+     "the module is named ks_xor2_2, not ks_xor2_1"),
+    (("ks_xor2_1.v", "(A, A_N, B, B_N, Y, Y_N);", "(A, A_N, B, B_N, Y);"),
+     "output Y_N is not in the port list of module ks_xor2_1"),
+])
+def test_verilog_that_disagrees_with_the_schematic_fails(tmp_path, replace, problem):
+    print(f"building ks_xor2_1 with {replace[1]!r} changed in {replace[0]}")
+    message, folder = refused(tmp_path, replace=replace)
+    cdl = folder / "ks_xor2_1.cdl"
+    assert message == f"{folder / 'ks_xor2_1.v'}: " + problem.format(cdl=cdl)
+
+
+def test_pin_kind_that_disagrees_with_the_schematic_fails(tmp_path):
+    print("building ks_xor2_1 whose cell.toml calls the pass outputs Y and Y_N gate inputs")
+    message, folder = refused(tmp_path, replace=("cell.toml", 'Y = "pass output"\nY_N = "pass output"',
+                                                 'Y = "gate input"\nY_N = "gate input"'))
+    assert message == (f"{folder / 'cell.toml'}: pin Y is a gate input, but {folder / 'ks_xor2_1.cdl'} "
+                       "gives it direction O")
+
+
+# Placement scripts that fail
+
+@pytest.mark.parametrize("case, problem", [
+    ("draw_raises_runtime.py", "draw() failed with RuntimeError: no room for the REGEN pair"),
+    ("draw_raises_key.py", "draw() failed with KeyError: 'nosuch'"),
+    ("draw_returns_none.py", "draw() returned NoneType, not a layout"),
+    ("load_raises.py", "loading failed with RuntimeError: placement table unreadable"),
+])
+def test_failing_placement_script_gives_one_line(tmp_path, case, problem):
+    print(f"building ks_xor2_1 with {case}")
+    message, folder = refused(tmp_path, case)
+    assert message == f"{folder / 'layout.py'}: {problem}"
+    assert "\n" not in message
+
+
+def test_placement_syntax_error_names_its_line(tmp_path):
+    print("building ks_xor2_1 with a line that is not Python")
+    message, folder = refused(tmp_path, "syntax_error.py")
+    script = folder / "layout.py"
+    line = script.read_text().splitlines().index("def broken(:") + 1
+    assert message.startswith(f"{script}:{line}: syntax error (")
+    assert "\n" not in message
+
+
+def test_cli_prints_one_line_for_a_failing_script(tmp_path):
+    print("running knit-slice cells build on a copy whose draw() raises")
+    cells, output = xor_copy(tmp_path, "draw_raises_runtime.py")
+    script = (f"import sys; from knit_slice import cli; from knit_slice.views import build; "
+              f"build.CELLS = __import__('pathlib').Path({str(cells)!r}); "
+              f"build.ROOT = __import__('pathlib').Path({str(output)!r}); "
+              f"sys.exit(cli.main(['cells', 'build', 'ks_xor2_1']))")
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr == (f"knit-slice: error: {cells / 'ks_xor2_1' / 'layout.py'}: "
+                          "draw() failed with RuntimeError: no room for the REGEN pair\n")
 
 
 def test_primitive_refusal_fails_and_writes_nothing(tmp_path):
@@ -115,7 +240,28 @@ def test_build_of_one_cell_writes_no_library(tmp_path):
 
 
 
+def test_cell_named_twice_is_drawn_once(tmp_path, capsys):
+    print("building ks_xor2_1 named twice")
+    written = build.build(["ks_xor2_1", "ks_xor2_1"], root=tmp_path, log=print, install=False)
+    assert sorted(path.as_posix() for path in written) == built_views(["ks_xor2_1"], library=False)
+    assert capsys.readouterr().out.count("cells build: drew ks_xor2_1") == 1
+
+
+def test_cli_counts_a_cell_named_twice_once(tmp_path):
+    print("running knit-slice cells build ks_xor2_1 ks_xor2_1 --no-install into a temporary root")
+    script = (f"import sys; from knit_slice import cli; from knit_slice.views import build; "
+              f"build.ROOT = __import__('pathlib').Path({str(tmp_path)!r}); "
+              f"sys.exit(cli.main(['cells', 'build', 'ks_xor2_1', 'ks_xor2_1', '--no-install']))")
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines.count("cells build: drew ks_xor2_1") == 0
+    assert sum(line.startswith("cells build: drew ks_xor2_1 ") for line in lines) == 1
+    assert lines[-1].startswith("cells build: 1 cell in ")
+
+
 def test_missing_output_folder_fails(tmp_path):
     print("building into a folder that does not exist")
-    with pytest.raises(build.BuildError, match="the output folder does not exist"):
+    with pytest.raises(build.BuildError) as caught:
         build.build(["ks_tapfill_1"], root=tmp_path / "none", log=print)
+    assert str(caught.value) == f"{tmp_path / 'none'}: the output folder does not exist"

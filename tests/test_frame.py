@@ -4,7 +4,7 @@ import pytest
 
 from knit_slice.layout import frame, kit
 from knit_slice.layout.frame import FrameError, new_slice
-from knit_slice.layout.geometry import Rect, centred
+from knit_slice.layout.geometry import Label, Rect, centred
 
 SITES = 2
 STEP = 5
@@ -111,10 +111,75 @@ def test_shape_outside_the_outline():
     assert problems_with("GatPoly.drawing", inside) == []
     outside = moved(inside, STEP, 0)
     assert problems_with("GatPoly.drawing", outside) == [f"GatPoly.drawing shape {outside} leaves the slice outline"]
-    rail = kit.to_nm(kit.template()["rails"]["width"]) // 2
-    below = Rect(400, -rail - STEP, 600, 600)
+    on_edge = Rect(400, 0, 600, 600)
+    assert problems_with("Metal2.drawing", on_edge) == []
+    below = moved(on_edge, 0, -STEP)
     assert problems_with("Metal2.drawing", below) == [f"Metal2.drawing shape {below} leaves the slice outline"]
-    assert problems_with("Metal2.drawing", moved(below, 0, STEP)) == []
+
+
+@pytest.mark.parametrize("layer", ["Activ.drawing", "Via1.drawing", "Metal3.drawing", "pSD.drawing",
+                                   "NWell.drawing", "Cont.drawing"])
+def test_every_layer_is_held_to_the_outline(layer):
+    print(f"{layer} at the right edge and 5 nm past it, at mid height")
+    width = SITES * frame.site_width()
+    inside = Rect(width - 300, 1000, width, 1300)
+    assert problems_with(layer, inside) == []
+    outside = moved(inside, STEP, 0)
+    assert problems_with(layer, outside) == [f"{layer} shape {outside} leaves the slice outline"]
+
+
+def test_template_regions_past_the_outline():
+    print("the rails, ties, well and implants at their template extents and one step past")
+    width = SITES * frame.site_width()
+    top = frame.height()
+    template = kit.template()
+    half = kit.to_nm(template["rails"]["width"]) // 2
+    ties, well, region = template["ties"], template["nwell"], template["pmos_region"]
+    grow, past = kit.to_nm(ties["psd_past_side"]), kit.to_nm(well["past_side"])
+    low, high = (kit.to_nm(v) for v in ties["ptap_active"])
+    cases = [
+        ("Metal1.drawing", Rect(0, -half, width, half), Rect(0, -half - STEP, width, half)),
+        ("Metal1.drawing", Rect(0, top - half, width, top + half), Rect(0, top - half, width, top + half + STEP)),
+        ("Activ.drawing", Rect(0, low, width, high), Rect(0, low - STEP, width, high)),
+        ("Cont.drawing", Rect(400, low, 560, low + 160), Rect(400, low - STEP, 560, low + 160)),
+        ("pSD.drawing", Rect(-grow, kit.to_nm(ties["psd_y"][0]), width + grow, kit.to_nm(ties["psd_y"][1])),
+         Rect(-grow - STEP, kit.to_nm(ties["psd_y"][0]), width + grow, kit.to_nm(ties["psd_y"][1]))),
+        ("pSD.drawing", Rect(0, kit.to_nm(region["psd_y"][0]), width + kit.to_nm(region["psd_past_side"]), 2000),
+         Rect(0, kit.to_nm(region["psd_y"][0]), width + kit.to_nm(region["psd_past_side"]) + STEP, 2000)),
+        ("NWell.drawing", Rect(-past, 2000, width + past, top + kit.to_nm(well["above_top_edge"])),
+         Rect(-past, 2000, width + past, top + kit.to_nm(well["above_top_edge"]) + STEP)),
+    ]
+    for layer, at_limit, past_limit in cases:
+        assert problems_with(layer, at_limit) == [], (layer, at_limit)
+        assert problems_with(layer, past_limit) == [f"{layer} shape {past_limit} leaves the slice outline"]
+
+
+def test_rail_region_is_only_for_its_own_layers():
+    print("Metal2 and Via1 in the VSS rail's band below the outline")
+    half = kit.to_nm(kit.template()["rails"]["width"]) // 2
+    for layer in ("Metal2.drawing", "Via1.drawing"):
+        rect = Rect(300, -half, 500, 0)
+        assert problems_with(layer, rect) == [f"{layer} shape {rect} leaves the slice outline"]
+    assert problems_with("Metal1.drawing", Rect(300, -half, 500, 0)) == []
+
+
+def test_label_outside_the_outline():
+    print("a Metal1 label inside the slice and one past its right edge")
+    width = SITES * frame.site_width()
+    layout = slice_with()
+    layout.labels.append(Label("A", "Metal1.text", width - 10, 1000))
+    assert frame.check(layout, []) == []
+    layout.labels.append(Label("B", "Metal1.text", width + 10, 1000))
+    assert frame.check(layout, []) == [f"label B at ({width + 10}, 1000) leaves the slice outline"]
+
+
+def test_pin_of_a_net_that_is_not_a_port():
+    print("pins A and Z on landings, with A the only signal port")
+    layout = slice_with()
+    layout.pin("A", landing(480, 840))
+    layout.pin("Z", landing(480, 1680))
+    assert frame.check(layout, ["A"]) == ["pin Z is not a port of the schematic"]
+    assert frame.check(layout, ["A", "Z"]) == []
 
 
 # NWell edge

@@ -36,6 +36,12 @@ FAILURES = [
     ("pininfo_not_a_port.cdl", 4, "*.PININFO names Z, which is not a port"),
     ("repeated_port.cdl", 3, "a port is listed twice on the .SUBCKT line"),
     ("fractional_fingers.cdl", 5, "device MN0 has a fractional ng or m"),
+    ("pininfo_before_subckt.cdl", 3, "*.PININFO comes before .SUBCKT"),
+    ("pininfo_after_ends.cdl", 8, "'*.PININFO A:O' follows .ENDS"),
+    ("length_without_unit.cdl", 5, "device MN0 has l=130.00, which reads as 130 m, outside 10 nm to 100 um; "
+                                   "give its unit, such as 130n or 0.13u"),
+    ("width_past_range.cdl", 6, "device MP0 has w=100.005u, which reads as 0.000100005 m"),
+    ("length_below_range.cdl", 5, "device MN0 has l=9.995n, which reads as 9.995e-09 m"),
 ]
 
 
@@ -86,6 +92,14 @@ def test_case_baseline_reads():
 def test_bad_schematic_fails(case, line, message):
     print(f"reading {case}")
     expect_failure(CASES / case, line, message)
+
+
+def test_sizes_at_both_ends_of_the_range_read():
+    print("reading sizes of exactly 100 um and 10 nm, with and without unit letters")
+    circuit = schematic.read(CASES / "sizes_at_range.cdl")
+    for device in circuit.devices:
+        assert device.w == pytest.approx(100e-6, rel=1e-12, abs=0)
+        assert device.l == pytest.approx(10e-9, rel=1e-12, abs=0)
 
 
 def test_missing_schematic_fails(tmp_path):

@@ -1,23 +1,20 @@
 """ks_tapfill_1 placement"""
 
-from knit_slice.layout import kit
+from knit_slice.layout import frame, kit
 from knit_slice.layout.frame import new_slice
 from knit_slice.layout.primitives import contact
 
-SITES = 2
 
-
-def draw(schematic):
-    layout = new_slice(schematic.name, SITES, pmos=False)
+def draw(schematic, cell):
+    layout = new_slice(schematic.name, cell.sites, pmos=False)
     r = kit.rule
-    site = kit.to_nm(0.48)
-    top = kit.to_nm(3.78)
+    top = frame.height()
     size, enclosure, pitch = r("Cnt_a"), r("Cnt_c"), r("Cnt_a") + r("Cnt_b")
     half = size // 2 + enclosure
     cap = r("M1_c1")
 
     # Grow the substrate tie into a finger on the slice's centre line, so that flipped neighbours meet it exactly
-    x = SITES * site // 2
+    x = cell.sites * frame.site_width() // 2
     layout.rect("Activ.drawing", x - half, 0, x + half, pitch + half)
     grow = r("pSD_c1")
     layout.rect("pSD.drawing", x - half - grow, 0, x + half + grow, pitch + half + grow)

@@ -1,27 +1,30 @@
 """ks_xor2_1 placement"""
 
-from knit_slice.layout import kit
+from knit_slice.layout import frame, kit
 from knit_slice.layout.frame import FrameError, new_slice
 from knit_slice.layout.geometry import box, centred
 from knit_slice.layout.primitives import contact, device_strip, poly_contact
 
-SITES = 8
-
-# Diffusion rows and the Metal2 tracks that the pins sit on, in nm
+# Diffusion rows and the first strip column, in nm
 NMOS_BOTTOM = 820
 PMOS_BOTTOM = 2480
 PMOS_TOP_LIMIT = 2880
 FIRST_COLUMN = 930
-TRACK_B, TRACK_A_N, TRACK_Y_N, TRACK_A, TRACK_Y, TRACK_B_N = 480, 1440, 1920, 2400, 2880, 3360
-PIN_ROW = 1260
-B_N_PIN_ROW = 1680
+
+# Metal2 track of each pin, counted from the left, and the usable Metal1 tracks of the pin rows
+PIN_TRACKS = {"B": 0, "A_N": 2, "Y_N": 3, "A": 4, "Y": 5, "B_N": 6}
+PIN_ROW = 1
+B_N_PIN_ROW = 2
 
 
-def draw(schematic):
+def draw(schematic, cell):
     r = kit.rule
-    layout = new_slice(schematic.name, SITES)
-    top = kit.to_nm(kit.template()["site"]["height"])
+    layout = new_slice(schematic.name, cell.sites)
+    top = frame.height()
     rail = kit.to_nm(kit.template()["rails"]["width"]) // 2
+    tracks = frame.metal2_tracks(layout)
+    track = {pin: tracks[index] for pin, index in PIN_TRACKS.items()}
+    pin_row, b_n_pin_row = frame.metal1_tracks()[PIN_ROW], frame.metal1_tracks()[B_N_PIN_ROW]
     size, cap, cont_poly = r("Cnt_a"), r("M1_c1"), r("Cnt_d")
     pins = kit.template()["pins"]
     landing_across, landing_along = kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"])
@@ -57,12 +60,12 @@ def draw(schematic):
     g1, g2, g3, g4 = strip.gates
 
     # Join the gate bars and contact them at the slice ends
-    layout.rect("GatPoly.drawing", TRACK_B - size // 2 - cont_poly, b_bar[0], g3 + length // 2, b_bar[1])
-    b_pad = poly_contact(layout, TRACK_B, b_contact_y, metal_along="x")
+    layout.rect("GatPoly.drawing", track["B"] - size // 2 - cont_poly, b_bar[0], g3 + length // 2, b_bar[1])
+    b_pad = poly_contact(layout, track["B"], b_contact_y, metal_along="x")
     b_n_contact_y = (b_n_bar[0] + b_n_bar[1]) // 2
-    layout.rect("GatPoly.drawing", g2 - length // 2, b_n_bar[0], TRACK_B_N + size // 2 + cont_poly, b_n_bar[1])
-    layout.add("GatPoly.drawing", centred(TRACK_B_N, b_n_contact_y, size + 2 * cont_poly, size + 2 * cont_poly))
-    contact(layout, TRACK_B_N, b_n_contact_y)
+    layout.rect("GatPoly.drawing", g2 - length // 2, b_n_bar[0], track["B_N"] + size // 2 + cont_poly, b_n_bar[1])
+    layout.add("GatPoly.drawing", centred(track["B_N"], b_n_contact_y, size + 2 * cont_poly, size + 2 * cont_poly))
+    contact(layout, track["B_N"], b_n_contact_y)
 
     # Draw the REGEN pair, drains over the strip's Y and Y_N columns: Y | gate Y_N | VDD | gate Y | Y_N
     p_top = PMOS_BOTTOM + p_width
@@ -103,15 +106,15 @@ def draw(schematic):
     pad_low = strip.straps[0].y0
     grid = r("grid")
     least = -(-r("M1_d") * kit.NM // (landing_across * grid)) * grid
-    pad_high = max(PIN_ROW + landing_along // 2, pad_low + least)
-    layout.pin("A_N", box(TRACK_A_N - landing_across // 2, pad_low, TRACK_A_N + landing_across // 2, pad_high))
-    layout.pin("A", box(TRACK_A - landing_across // 2, pad_low, c3 + size // 2, pad_high))
-    layout.pin("Y", box(TRACK_Y - landing_across // 2, pad_low, c4 + size // 2, pad_high))
-    layout.pin("Y_N", box(TRACK_Y_N - landing_across // 2, pad_low, c2 + size // 2, pad_high))
-    layout.pin("B", box(TRACK_B - landing_across // 2, b_pad.y1, TRACK_B + landing_across // 2,
-                        PIN_ROW + landing_along // 2))
+    pad_high = max(pin_row + landing_along // 2, pad_low + least)
+    layout.pin("A_N", box(track["A_N"] - landing_across // 2, pad_low, track["A_N"] + landing_across // 2, pad_high))
+    layout.pin("A", box(track["A"] - landing_across // 2, pad_low, c3 + size // 2, pad_high))
+    layout.pin("Y", box(track["Y"] - landing_across // 2, pad_low, c4 + size // 2, pad_high))
+    layout.pin("Y_N", box(track["Y_N"] - landing_across // 2, pad_low, c2 + size // 2, pad_high))
+    layout.pin("B", box(track["B"] - landing_across // 2, b_pad.y1, track["B"] + landing_across // 2,
+                        pin_row + landing_along // 2))
     b_n_contact_top = b_n_contact_y + size // 2 + cap
-    layout.pin("B_N", box(TRACK_B_N - landing_across // 2, B_N_PIN_ROW - landing_along // 2,
-                          TRACK_B_N + landing_across // 2, b_n_contact_top))
+    layout.pin("B_N", box(track["B_N"] - landing_across // 2, b_n_pin_row - landing_along // 2,
+                          track["B_N"] + landing_across // 2, b_n_contact_top))
     layout.add("Metal1.drawing", b_pad)
     return layout

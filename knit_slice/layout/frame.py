@@ -88,7 +88,51 @@ def landings(layout, rect):
     return found
 
 
-def check(layout, signal_pins):
+def subtract(rect, cut):
+    """The parts of rect that lie outside cut, as rectangles."""
+    if not rect.overlaps(cut):
+        return [rect]
+    parts = []
+    if rect.x0 < cut.x0:
+        parts.append(Rect(rect.x0, rect.y0, cut.x0, rect.y1))
+    if cut.x1 < rect.x1:
+        parts.append(Rect(cut.x1, rect.y0, rect.x1, rect.y1))
+    x0, x1 = max(rect.x0, cut.x0), min(rect.x1, cut.x1)
+    if rect.y0 < cut.y0:
+        parts.append(Rect(x0, rect.y0, x1, cut.y0))
+    if cut.y1 < rect.y1:
+        parts.append(Rect(x0, cut.y1, x1, rect.y1))
+    return parts
+
+
+def uncovered(rect, regions):
+    parts = [rect]
+    for region in regions:
+        parts = [piece for part in parts for piece in subtract(part, region)]
+    return parts
+
+
+def allowed(width):
+    """Per layer, the regions past the outline that the template itself draws: rails, ties, well and implants."""
+    top = height()
+    rails, ties, well, region = t()["rails"], t()["ties"], t()["nwell"], t()["pmos_region"]
+    half = nm(rails["width"]) // 2
+    rail_rects = [Rect(0, nm(rails[key]) - half, width, nm(rails[key]) + half) for key in ("vss_y", "vdd_y")]
+    tie_rows = [Rect(0, nm(low), width, nm(high)) for low, high in (ties["ptap_active"], ties["ntap_active"])]
+    grow, region_grow = nm(ties["psd_past_side"]), nm(region["psd_past_side"])
+    past = nm(well["past_side"])
+    return {
+        "Metal1.drawing": rail_rects,
+        "Metal1.pin": rail_rects,
+        "Activ.drawing": tie_rows,
+        "Cont.drawing": tie_rows,
+        "pSD.drawing": [Rect(-grow, nm(ties["psd_y"][0]), width + grow, nm(ties["psd_y"][1])),
+                        Rect(-region_grow, nm(region["psd_y"][0]), width + region_grow, nm(region["psd_y"][1]))],
+        "NWell.drawing": [Rect(-past, nm(well["bottom"]), width + past, top + nm(well["above_top_edge"]))],
+    }
+
+
+def check(layout, signal_pins, supplies=("VDD", "VSS")):
     """Return the frame's objections to a slice; an empty list means it fits."""
     problems = []
     width = layout.sites * site_width()
@@ -104,12 +148,21 @@ def check(layout, signal_pins):
             if any(value % grid for value in (rect.x0, rect.y0, rect.x1, rect.y1)):
                 problems.append(f"{layer} shape {rect} is off the {grid} nm grid")
 
-    # Keep drawn devices and wiring inside the outline
-    for layer in ("GatPoly.drawing", "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Cont.drawing"):
-        for rect in layout.shapes.get(layer, []):
-            limit = Rect(0, -nm(t()["rails"]["width"]) // 2, width, top + nm(t()["rails"]["width"]) // 2)
-            if not limit.contains(rect):
+    # Keep every shape and label inside the outline, but for what the template draws past it
+    extra = allowed(width)
+    for layer, rects in layout.shapes.items():
+        for rect in rects:
+            if uncovered(rect, [outline] + extra.get(layer, [])):
                 problems.append(f"{layer} shape {rect} leaves the slice outline")
+    for label in layout.labels:
+        spot = Rect(label.x, label.y, label.x + 1, label.y + 1)
+        if uncovered(spot, [outline] + extra.get(label.layer.replace(".text", ".pin"), [])):
+            problems.append(f"label {label.text} at ({label.x}, {label.y}) leaves the slice outline")
+
+    # Draw pins for ports only
+    for net in layout.pins:
+        if net not in signal_pins and net not in supplies:
+            problems.append(f"pin {net} is not a port of the schematic")
 
     # Keep inner Metal1 off the rails' spacing zone and off the cell sides
     half = nm(t()["rails"]["width"]) // 2

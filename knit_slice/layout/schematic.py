@@ -9,6 +9,9 @@ REQUIRED = ("w", "l")
 DIRECTIONS = ("I", "O", "B")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
+# Widths and lengths in metres; a size outside this range has lost or mistaken its unit
+SIZE_RANGE = (10e-9, 100e-6)
+
 
 class SchematicError(Exception):
     pass
@@ -72,7 +75,9 @@ def read(path):
         text = raw.strip()
         if not text:
             continue
-        if text.startswith("*.PININFO") and found:
+        if text.startswith("*.PININFO") and not found:
+            raise SchematicError(f"{where}: *.PININFO comes before .SUBCKT; it belongs inside the subcircuit")
+        if text.startswith("*.PININFO"):
             for item in text.split()[1:]:
                 pin, _, direction = item.partition(":")
                 if direction not in DIRECTIONS:
@@ -97,8 +102,9 @@ def read(path):
             if not found:
                 raise SchematicError(f"{where}: .ENDS without .SUBCKT")
             for later, rest in lines:
-                if later > number and rest.strip() and not rest.strip().startswith("*"):
-                    raise SchematicError(f"{path}:{later}: {rest.strip()!r} follows .ENDS; one cell per schematic")
+                rest = rest.strip()
+                if later > number and rest and (not rest.startswith("*") or rest.startswith("*.PININFO")):
+                    raise SchematicError(f"{path}:{later}: {rest!r} follows .ENDS; one cell per schematic")
             return check(found)
         elif head.startswith("M"):
             if not found:
@@ -131,6 +137,11 @@ def device(words, where):
     ng, m = int(ng), int(m)
     if w <= 0 or l <= 0 or ng < 1 or m < 1:
         raise SchematicError(f"{where}: device {name} has a size that is not positive")
+    low, high = SIZE_RANGE
+    for key, size in (("w", w), ("l", l)):
+        if not low <= size <= high:
+            raise SchematicError(f"{where}: device {name} has {key}={parameters[key]}, which reads as {size:g} m, "
+                                 f"outside {low * 1e9:g} nm to {high * 1e6:g} um; give its unit, such as 130n or 0.13u")
     return Device(name, drain, gate, source, bulk, model, w, l, ng, m)
 
 

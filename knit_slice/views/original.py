@@ -87,8 +87,7 @@ def equal_layers(ours, theirs):
 
 def compare(gds, name, kit_gds=None, fillers=None):
     """Map each kit filler to the layers that it shares with the cell; an empty list is a pass."""
-    kit_gds = kit_gds or kit.pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-    fillers = fillers or kit_fillers()
     ours = read_cells(gds, [name])[name]
-    theirs = read_cells(kit_gds, fillers)
+    kit_gds = kit_gds or kit.pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    theirs = read_cells(kit_gds, fillers or kit_fillers())
     return {filler: equal_layers(ours, cell) for filler, cell in theirs.items()}

@@ -4,12 +4,11 @@ from knit_slice.layout import kit
 from knit_slice.layout.frame import metal1_tracks, metal2_tracks, new_slice
 from knit_slice.layout.geometry import centred
 
-SITES = 2
 OFFSET = 100
 
 
-def draw(schematic):
-    layout = new_slice(schematic.name, SITES)
+def draw(schematic, cell):
+    layout = new_slice(schematic.name, cell.sites)
     pins = kit.template()["pins"]
     across, along = kit.to_nm(pins["landing_across"]), kit.to_nm(pins["landing_along"])
 

@@ -2,8 +2,6 @@
 
 from knit_slice.layout.frame import new_slice
 
-SITES = 1.5
 
-
-def draw(schematic):
-    return new_slice(schematic.name, SITES)
+def draw(schematic, cell):
+    return new_slice(schematic.name, cell.sites)

@@ -4,13 +4,12 @@ from knit_slice.layout import kit
 from knit_slice.layout.frame import new_slice
 from knit_slice.layout.primitives import device_strip
 
-SITES = 4
 FIRST_COLUMN = 930
 NMOS_BOTTOM = 820
 
 
-def draw(schematic):
-    layout = new_slice(schematic.name, SITES)
+def draw(schematic, cell):
+    layout = new_slice(schematic.name, cell.sites)
     device = schematic.device("MN0")
 
     # Draw MN0 at its schematic width, which the strip refuses

@@ -1,0 +1,4 @@
+
+# Case: a line that is not Python
+def broken(:
+    pass

@@ -1,0 +1,85 @@
+"""Tests of the cell description reader"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from knit_slice.layout import cell, schematic
+from knit_slice.layout.cell import CellError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "cell"
+GOOD_CDL = ROOT / "tests" / "cases" / "cdl" / "good.cdl"
+
+FAILURES = [
+    ("zero_sites.toml", "sites is a whole number of sites, not 0"),
+    ("no_sites.toml", "no sites"),
+    ("unknown_class.toml", "class 'filler' is not one of core, spacer"),
+    ("unknown_kind.toml", "pin A has the kind 'gate-input', not one of gate input, pass input, pass output, "
+                          "driven output"),
+    ("pair_misnamed.toml", "pair ['A', 'AN'] is not [NAME, NAME_N]"),
+    ("pair_twice.toml", "pin A is in two pairs"),
+    ("pair_without_kind.toml", "pair B, B_N names B, which has no kind under [pins]"),
+    ("pair_kinds_differ.toml", "the rails of pair A, A_N differ in kind"),
+    ("unknown_key.toml", "unknown key legal"),
+    ("garbled.toml", "cannot read the cell description"),
+]
+
+
+def test_good_description():
+    print("reading the clean case good.toml")
+    found = cell.read(CASES / "good.toml", "ks_case_1")
+    assert (found.name, found.sites, found.kind, found.spacer) == ("ks_case_1", 4, "core", False)
+    assert found.pairs == [("A", "A_N"), ("Y", "Y_N")]
+    assert found.pins == {"A": "gate input", "A_N": "gate input", "Y": "pass output", "Y_N": "pass output"}
+
+
+@pytest.mark.parametrize("name, sites, kind", [("ks_xor2_1", 8, "core"), ("ks_tapfill_1", 2, "spacer")])
+def test_cell_descriptions(name, sites, kind):
+    print(f"reading cells/{name}/cell.toml")
+    found = cell.read(ROOT / "cells" / name / "cell.toml", name)
+    assert (found.sites, found.kind) == (sites, kind)
+
+
+@pytest.mark.parametrize("case, message", FAILURES, ids=[case for case, _ in FAILURES])
+def test_bad_description_fails(case, message):
+    print(f"reading {case}")
+    with pytest.raises(CellError, match=re.escape(f"{CASES / case}: {message}")):
+        cell.read(CASES / case, "ks_case_1")
+
+
+def test_missing_description_fails(tmp_path):
+    print("reading a cell.toml that does not exist")
+    with pytest.raises(CellError, match=re.escape(f"{tmp_path / 'cell.toml'}: the cell description is missing")):
+        cell.read(tmp_path / "cell.toml", "ks_case_1")
+
+
+# Against the schematic
+
+def description(tmp_path, pins):
+    path = tmp_path / "cell.toml"
+    lines = ['function = "case"', "sites = 2", 'class = "core"', "", "[pins]"]
+    path.write_text("\n".join(lines + [f'{pin} = "{kind}"' for pin, kind in pins.items()]) + "\n")
+    return cell.read(path, "ks_case_1")
+
+
+def test_ports_match_the_schematic(tmp_path):
+    print("pins A (gate input) and Y (driven output) against good.cdl")
+    circuit = schematic.read(GOOD_CDL)
+    cell.check_ports(description(tmp_path, {"A": "gate input", "Y": "driven output"}), circuit, ("VDD", "VSS"))
+
+
+@pytest.mark.parametrize("pins, problem", [
+    ({"A": "gate input"}, "port Y of {cdl} has no kind under [pins]"),
+    ({"A": "gate input", "Y": "driven output", "Z": "gate input"}, "pin Z is not a signal port of {cdl}"),
+    ({"A": "pass output", "Y": "driven output"}, "pin A is a pass output, but {cdl} gives it direction I"),
+    ({"A": "pass input", "Y": "pass input"}, "pin Y is a pass input, but {cdl} gives it direction O"),
+])
+def test_ports_that_differ_from_the_schematic_fail(tmp_path, pins, problem):
+    print(f"pins {pins} against good.cdl")
+    circuit = schematic.read(GOOD_CDL)
+    spec = description(tmp_path, pins)
+    with pytest.raises(CellError) as caught:
+        cell.check_ports(spec, circuit, ("VDD", "VSS"))
+    assert str(caught.value) == f"{spec.path}: " + problem.format(cdl=GOOD_CDL)
