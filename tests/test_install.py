@@ -213,8 +213,12 @@ signal.set_wakeup_fd(write)
 
 
 def send():
+    # Wait until the signal is taken, or held pending where the install blocks it
     os.kill(os.getpid(), number)
-    assert select.select([read], [], [], 10)[0], "the signal was not taken within 10 s"
+    for _ in range(1000):
+        if number in signal.sigpending() or select.select([read], [], [], 0.01)[0]:
+            return
+    raise AssertionError("the signal was neither taken nor held after 1000 polls")
 
 
 class Sending:
