@@ -199,6 +199,16 @@ The first slices were tried as a new user would try them, and the build was prob
      - ``cells build ks_xor2_1 ks_xor2_1`` drew the cell twice and reported two cells.
      - A repeated name is drawn and counted once.
      - ``tests/test_build.py::test_cell_named_twice_is_drawn_once``, ``test_cli_counts_a_cell_named_twice_once``
+   * - U7
+     - serious
+     - SIGINT during ``knit-slice cells build --all``, 300 times between 0.18 s and 0.34 s after the start, left ``lef/`` and ``verilog/`` as a mix of old and new files in 4 runs and empty ``.knit-slice-build.*`` folders in 6.
+     - The staging folder is made, the views moved into place and the folder removed with SIGINT, SIGTERM and SIGHUP held, and the old files are kept aside until every move is done. A signal that arrives while the views are staged removes the staging folder before it takes effect. A failed move puts the old views back.
+     - ``tests/test_install.py``, with planted signals after each phase and a fixed list of real SIGINT delays on a whole build
+   * - U8
+     - minor
+     - In a read-only checkout every build command ended in an ``OSError`` traceback about its staging folder.
+     - Any error in writing the views ends in one line that names the folder or file and the reason. CI runs as root, which no file mode stops, so the tests make the folder's creation fail with EROFS and EACCES.
+     - ``tests/test_install.py``, including the CLI in a subprocess for ``cells build`` and ``primitives build``
    * - U9
      - serious
      - ``tools/import_rules.py`` accepted a needed rule of -0.16, 0 or 160 um, a grid of 0.0001 um and a duplicate key, so the next build failed in a cell or divided by zero. It also changed the mode of ``rules.toml`` to 0600.
@@ -209,6 +219,16 @@ The first slices were tried as a new user would try them, and the build was prob
      - The README's commands ran ``knit-slice``, which is only on PATH inside ``.venv/bin``, and outside make the tools stopped with "PDK_ROOT is not set" although the README gives a default.
      - PDK_ROOT defaults to ``/opt/pdk`` in the package, the rule import and the SPICE stage, and the README says how to reach the command.
      - ``tests/test_import_rules.py::test_unset_pdk_root_reads_the_default_kit``; ``tests/test_spice.py::test_kit_files_default_without_pdk_root``
+   * - U11
+     - minor
+     - With python3 at 3.13, ``make cells`` failed on the version, ``make cells PYTHON=python3.11`` then kept the 3.13 venv, and two ``make cells`` at once in a fresh clone failed in pip.
+     - ``tools/setup_venv.py`` picks a Python that ``pyproject.toml`` allows, rebuilds a venv of another version or with an unfinished install, holds a lock on ``pyproject.toml`` while it works, and installs a pinned pip.
+     - ``tests/test_setup.py``
+   * - U12
+     - minor
+     - ``make ci`` ended on its own timing line with two verdicts, and did not print ``signoff/pending``.
+     - ``make ci`` prints each stage's time, the pending list and, last, the library's verdict from signoff, or the stage that failed before signoff ran.
+     - ``tests/test_setup.py``, with the Makefile run on stand-in stages; every CI run
    * - U13
      - minor
      - Several tests could not fail. One asserted that the filler comparison covered the fillers it had been given, and six failure tests matched a single word without the file that the message must name.
