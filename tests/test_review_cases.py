@@ -166,7 +166,7 @@ def test_import_reads_no_limits(tmp_path, monkeypatch, capsys):
 
     # Show that the path is read when the script runs
     assert study.main(["--corners", "typ", "--run-dir", str(tmp_path / "run")]) == 1
-    assert capsys.readouterr().err == f"review_cases: FAIL: {path}: the locked limits are missing\n"
+    assert capsys.readouterr().err == f"review_cases: FAIL: {path}: the locked limits file is missing\n"
 
 
 def test_main_fails_without_the_kit(tmp_path, monkeypatch, capsys):

@@ -318,7 +318,7 @@ def test_locked_corners_fail_on_a_missing_file(tmp_path):
     path = tmp_path / "absent.limits.toml"
     with pytest.raises(SpiceError) as caught:
         locked_corners(STUDIED, path)
-    assert str(caught.value) == f"{path}: the locked limits are missing"
+    assert str(caught.value) == f"{path}: the locked limits file is missing"
 
 
 def test_locked_corners_read_the_limits_path_when_called(tmp_path, monkeypatch):
@@ -327,7 +327,7 @@ def test_locked_corners_read_the_limits_path_when_called(tmp_path, monkeypatch):
     monkeypatch.setattr(corners, "LIMITS", path)
     with pytest.raises(SpiceError) as caught:
         locked_corners(STUDIED)
-    assert str(caught.value) == f"{path}: the locked limits are missing"
+    assert str(caught.value) == f"{path}: the locked limits file is missing"
 
 
 def test_locked_corners_fail_on_a_missing_corner(tmp_path):
@@ -343,7 +343,7 @@ def test_locked_corners_fail_on_a_garbled_file(tmp_path):
     path = write(tmp_path / "limits.toml", LIMITS.replace("vdd = 1.08", "vdd = = 1.08"))
     with pytest.raises(SpiceError) as caught:
         locked_corners(STUDIED, path)
-    assert str(caught.value).startswith(f"{path}: not a TOML file (")
+    assert str(caught.value).startswith(f"{path}: cannot read the locked limits file (")
     path = write(tmp_path / "bare.toml", 'kind = "cells"\ncorner = "typ_1p20V_27C"\n')
     with pytest.raises(SpiceError) as caught:
         locked_corners(STUDIED, path)
@@ -352,7 +352,7 @@ def test_locked_corners_fail_on_a_garbled_file(tmp_path):
     path.write_bytes(b"\xff\xfe\x00corner")
     with pytest.raises(SpiceError) as caught:
         locked_corners(STUDIED, path)
-    assert str(caught.value).startswith(f"{path}: not a TOML file (")
+    assert str(caught.value).startswith(f"{path}: cannot read the locked limits file (")
 
 
 def test_locked_corners_fail_on_a_bad_entry(tmp_path):

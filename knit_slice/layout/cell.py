@@ -1,8 +1,9 @@
 """Cell description reader"""
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .kit import read_toml
 
 KINDS = ("gate input", "pass input", "pass output", "driven output")
 CLASSES = ("core", "spacer")
@@ -31,13 +32,7 @@ class Cell:
 def read(path, name):
     """Read a cell's cell.toml, refusing unknown keys and values outside their sets."""
     path = Path(path)
-    if not path.is_file():
-        raise CellError(f"{path}: the cell description is missing")
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CellError(f"{path}: cannot read the cell description ({error})") from None
+    data = read_toml(path, "cell description", CellError)
     unknown = sorted(set(data) - KEYS)
     if unknown:
         raise CellError(f"{path}: unknown key {', '.join(unknown)}")

@@ -29,11 +29,22 @@ def to_nm(value):
     return int(round(value * NM))
 
 
+def read_toml(path, what, error=KitError):
+    """Read a TOML file, failing with one line that names the file and what it holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: the {what} is missing")
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot read the {what} ({problem})") from None
+
+
 @lru_cache(maxsize=None)
 def template():
     path = PACKAGE / "template.toml"
-    with open(path, "rb") as stream:
-        data = tomllib.load(stream)
+    data = read_toml(path, "slice template")
     if data.get("kit") != KIT:
         raise KitError(f"{path}: template is for kit {data.get('kit')!r}, not {KIT}")
     return data
@@ -42,10 +53,7 @@ def template():
 @lru_cache(maxsize=None)
 def rules():
     path = PACKAGE / "rules.toml"
-    if not path.is_file():
-        raise KitError(f"{path}: missing; run tools/import_rules.py")
-    with open(path, "rb") as stream:
-        data = tomllib.load(stream)
+    data = read_toml(path, "rule table, which tools/import_rules.py writes,")
     if data.get("kit") != KIT or "rules" not in data:
         raise KitError(f"{path}: not a rule table for {KIT}")
     return data["rules"]

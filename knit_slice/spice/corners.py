@@ -1,11 +1,10 @@
 """Locked corners"""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..layout.kit import ROOT
+from ..layout.kit import ROOT, read_toml
 from .errors import SpiceError
 
 LIMITS = ROOT / "signoff" / "knit_slice.limits.toml"
@@ -25,13 +24,7 @@ def number(value):
 
 
 def read_limits(path):
-    if not path.is_file():
-        raise SpiceError(f"{path}: the locked limits are missing")
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpiceError(f"{path}: not a TOML file ({error})") from None
+    data = read_toml(path, "locked limits file", SpiceError)
 
     # Index the corner tables by name
     entries = data.get("corner")
