@@ -24,6 +24,12 @@ FAILURES = [
     ("pair_kinds_differ.toml", "the rails of pair A, A_N differ in kind"),
     ("unknown_key.toml", "unknown key legal"),
     ("garbled.toml", "cannot read the cell description"),
+    ("function_missing.toml", "output Y_N has no entry under [functions]"),
+    ("function_of_input.toml", "[functions] names A, which is not an output under [pins]"),
+    ("function_empty.toml", "functions is not a table of output pins and Liberty expressions"),
+    ("paper_0.toml", "paper_transistors is a whole number of transistors, not 0"),
+    ("paper_true.toml", "paper_transistors is a whole number of transistors, not True"),
+    ("paper_22.toml", "paper_transistors is a whole number of transistors, not '22'"),
 ]
 
 
@@ -33,6 +39,7 @@ def test_good_description():
     assert (found.name, found.sites, found.kind, found.spacer) == ("ks_case_1", 4, "core", False)
     assert found.pairs == [("A", "A_N"), ("Y", "Y_N")]
     assert found.pins == {"A": "gate input", "A_N": "gate input", "Y": "pass output", "Y_N": "pass output"}
+    assert (found.functions, found.paper_transistors) == ({"Y": "A", "Y_N": "!A"}, None)
 
 
 @pytest.mark.parametrize("name, sites, kind", [("ks_xor2_1", 8, "core"), ("ks_tapfill_1", 2, "spacer")])
@@ -60,7 +67,9 @@ def test_missing_description_fails(tmp_path):
 def description(tmp_path, pins):
     path = tmp_path / "cell.toml"
     lines = ['function = "case"', "sites = 2", 'class = "core"', "", "[pins]"]
-    path.write_text("\n".join(lines + [f'{pin} = "{kind}"' for pin, kind in pins.items()]) + "\n")
+    lines += [f'{pin} = "{kind}"' for pin, kind in pins.items()]
+    lines += ["", "[functions]"] + [f'{pin} = "A"' for pin, kind in pins.items() if kind.endswith("output")]
+    path.write_text("\n".join(lines) + "\n")
     return cell.read(path, "ks_case_1")
 
 
@@ -83,3 +92,10 @@ def test_ports_that_differ_from_the_schematic_fail(tmp_path, pins, problem):
     with pytest.raises(CellError) as caught:
         cell.check_ports(spec, circuit, ("VDD", "VSS"))
     assert str(caught.value) == f"{spec.path}: " + problem.format(cdl=GOOD_CDL)
+
+
+def test_paper_count_of_one_is_read(tmp_path):
+    print("reading good.toml with paper_transistors = 1, the least count")
+    path = tmp_path / "cell.toml"
+    path.write_text((CASES / "good.toml").read_text().replace('class = "core"', 'class = "core"\npaper_transistors = 1'))
+    assert cell.read(path, "ks_case_1").paper_transistors == 1

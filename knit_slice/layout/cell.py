@@ -7,7 +7,7 @@ from .kit import read_toml
 
 KINDS = ("gate input", "pass input", "pass output", "driven output")
 CLASSES = ("core", "spacer")
-KEYS = {"function", "sites", "class", "pairs", "pins"}
+KEYS = {"function", "sites", "class", "pairs", "pins", "functions", "paper_transistors"}
 
 
 class CellError(Exception):
@@ -23,6 +23,8 @@ class Cell:
     pairs: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     path: Path = None
+    functions: dict = field(default_factory=dict)
+    paper_transistors: int = None
 
     @property
     def spacer(self):
@@ -74,7 +76,28 @@ def read(path, name):
             seen.add(pin)
         if pins[pair[0]] != pins[pair[1]]:
             raise CellError(f"{path}: the rails of pair {pair[0]}, {pair[1]} differ in kind")
-    return Cell(name, data["function"].strip(), sites, data["class"], [tuple(p) for p in pairs], dict(pins), path)
+
+    # Check that every output has a Liberty function and nothing else does
+    functions = data.get("functions", {})
+    if not isinstance(functions, dict) or not all(isinstance(f, str) and f.strip() for f in functions.values()):
+        raise CellError(f"{path}: functions is not a table of output pins and Liberty expressions")
+    outputs = [pin for pin, kind in pins.items() if kind.endswith("output")]
+    for pin in outputs:
+        if pin not in functions:
+            raise CellError(f"{path}: output {pin} has no entry under [functions]")
+    for pin in functions:
+        if pin not in outputs:
+            raise CellError(f"{path}: [functions] names {pin}, which is not an output under [pins]")
+
+    # Check the paper's transistor count where one is given
+    paper = data.get("paper_transistors")
+    if paper is not None and (isinstance(paper, bool) or not isinstance(paper, int) or paper < 1):
+        raise CellError(f"{path}: paper_transistors is a whole number of transistors, not {paper!r}")
+
+    return Cell(
+        name, data["function"].strip(), sites, data["class"], [tuple(p) for p in pairs], dict(pins), path,
+        {pin: text.strip() for pin, text in functions.items()}, paper,
+    )
 
 
 def check_ports(cell, circuit, supplies):

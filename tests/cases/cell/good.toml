@@ -9,3 +9,7 @@ A = "gate input"
 A_N = "gate input"
 Y = "pass output"
 Y_N = "pass output"
+
+[functions]
+Y = "A"
+Y_N = "!A"

@@ -6,3 +6,6 @@ class = "core"
 [pins]
 A = "gate input"
 Y = "driven output"
+
+[functions]
+Y = "A"
