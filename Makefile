@@ -4,12 +4,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 VENV ?= .venv
 BIN := $(VENV)/bin
-CI_STAGES := setup test cells-timed signoff-primitives signoff
+CI_STAGES := setup cells-timed test char-timed signoff-primitives signoff-library
 VERDICT := build/ci/knit_slice.signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup rules cells cells-timed primitives test signoff signoff-primitives ci clean
+.PHONY: all setup rules cells cells-timed extracted char char-timed primitives test signoff signoff-library signoff-primitives ci clean
 
 all: cells
 
@@ -23,18 +23,27 @@ rules: setup
 cells: setup
 	$(BIN)/knit-slice cells build --all
 
+# Characterise every cell at the locked corners and install Liberty, Verilog and datasheets
+char: cells
+	$(BIN)/knit-slice char
+
 primitives: setup
 	$(BIN)/knit-slice primitives build
 
-test: setup
+# Some tests measure the extracted cells, so extract them first
+test: extracted
 	$(BIN)/python -m pytest -q
+
+extracted: cells-timed
+	signoff extract signoff/knit_slice.toml
 
 signoff-primitives: primitives
 	signoff run signoff/primitives.toml
 
 # Rebuild views under build/ only, so signoff's rebuilt check compares them with the committed ones
-signoff: setup
-	$(BIN)/knit-slice cells build --all --no-install
+signoff: cells-timed char-timed signoff-library
+
+signoff-library:
 	@mkdir -p $(dir $(VERDICT))
 	signoff run signoff/knit_slice.toml 2>&1 | tee $(VERDICT)
 
@@ -71,9 +80,12 @@ ci:
 	esac; \
 	exit $${status:-0}
 
-# Time the main job alone, under build/ so the committed views stay as they are
+# Time the main jobs alone, under build/ so the committed views stay as they are
 cells-timed: setup
 	$(BIN)/knit-slice cells build --all --no-install
+
+char-timed: setup
+	$(BIN)/knit-slice char --no-install
 
 clean:
 	rm -rf build

@@ -48,7 +48,7 @@ The first review read the requirements and the first plan and backed its finding
      - serious
      - A locked 150 C corner would gate every check and need a 150 C Liberty that nothing writes.
      - Three corners are locked. 150 C appears only in spec rows with ``stretch = true`` at the slow corner.
-     - pending ``plan:study:swing``
+     - the stretch row ``ks_xor2_1_swing_150c`` beside the binding row ``ks_xor2_1_swing`` in ``signoff/knit_slice.toml``, judged by signoff's ``spec`` check in every CI run; pending ``plan:study:swing`` for the later cells
    * - R7
      - serious
      - Signoff's logic check of the tile arrays over 300 vectors would take about two hours on two cores, and a logic fault would repeat it.
@@ -58,7 +58,7 @@ The first review read the requirements and the first plan and backed its finding
      - serious
      - Side states multiply characterisation. ks_ccs4_1 alone needs about 4,608 transients per corner and about 3.3 hours of arcs.
      - The characteriser screens every side state at one table point and tables only the slowest. ks_ccs4_1 is re-planned before it is drawn, and the stage budgets are re-measured from the first five cells.
-     - pending ``plan:char:liberty``, ``plan:cell:ks_ccs4_1``
+     - ``knit-slice char`` screens each side state at the middle of the table and tables the slowest (``tests/test_characteriser.py``), and signoff's ``arcs`` check holds every delay to its slowest side state in every CI run; pending ``plan:cell:ks_ccs4_1``
    * - R9
      - minor
      - The X/2X cell patch leaves the cell Verilog untouched, so the Icarus product cannot fail, and nothing holds the tile's SPICE to its Verilog.
@@ -254,3 +254,44 @@ The first slices were tried as a new user would try them, and the build was prob
      - The deck writer, runner, measure parser and hand check lived in one study, which also read the locked corners at import.
      - They form the ``spice`` stage, shared by the study and the characteriser to come. The corners are read when asked for.
      - ``tests/test_spice.py``; ``tests/test_review_cases.py::test_import_reads_no_limits``
+
+Findings while characterising the first slices
+----------------------------------------------
+
+These came up while ``knit-slice char`` was written and ks_xor2_1 was taken through signoff's models and spec checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - C1
+     - serious
+     - signoff compares each output's rise plus fall energy with the energy that the whole cell draws, so the internal energy of a dual-rail cell, split between its two rails, is half of what the check expects and fails it. Put whole on each rail, it passes, but a power tool that adds both rails counts the cell twice.
+     - No fix. Each rail carries the whole cell's energy, as signoff defines it, and the README and every datasheet say that a power tool adding both rails counts it twice.
+     - signoff's ``arcs`` energy items for ks_xor2_1 at every corner
+   * - C2
+     - minor
+     - A pass output's load is charged mostly through its pass input, so the supply's energy less the rising load's CV2 is negative at heavy loads (about -25 fJ per cycle at 40 fF, typical).
+     - None needed. The figure is the check's definition, and negative table values are written as they are.
+     - signoff's ``arcs`` energy items, which compare it at a heavy load
+   * - C3
+     - minor
+     - Copies in one transient share its time steps, so a cell's figures would move slightly with the other cells that a core count puts in its run, and committed Liberty and Verilog could differ from the rebuilt ones.
+     - Each cell is simulated in its own runs, whatever the core count, so the same ngspice gives the same files.
+     - signoff's ``rebuilt`` check of ``lib/`` and ``verilog/`` in every CI run
+   * - C4
+     - minor
+     - A fault build through ``.venv/bin/knit-slice`` in signoff's copy would import the original tree through the editable install, draw the original cells and write into the original tree, so the fault would never be planted.
+     - The fault's build runs ``.venv/bin/python -m knit_slice.cli`` from the copy's root, where the copy's package comes first.
+     - signoff's ``faults`` check, which shows ``xor_rail_swap`` caught by ``logic:ks_xor2_1``
+   * - C5
+     - minor
+     - The static levels of a restored pair sit within microvolts of the rails, so signoff took the swing figure in mV for one that lacks its unit's prefix and would not judge it.
+     - The bench lists ``swing_miss_mv`` under ``as_printed``, which tells signoff that the small value is in mV as printed.
+     - ``tests/test_swing_bench.py``, which holds the figure's arithmetic to a stand-in cell
+

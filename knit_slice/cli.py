@@ -7,7 +7,39 @@ import time
 from .layout import kit
 
 
+def committed_specify(root):
+    """A Verilog rewriter that adds the committed typical library's delays, where it holds the cell."""
+    from .characterise import datasheet, library, liberty, settings
+    from .characterise.characteriser import CharacteriseError
+    from .views.build import BuildError
+
+    base = library.typical(library.locked(root))
+    path = root / "lib" / liberty.file_name(base)
+    if not path.is_file():
+        print(f"cells build: {path} is missing, so the Verilog views have no specify block")
+        return None
+    try:
+        typical = datasheet.read_library(path, base.name)
+    except datasheet.DatasheetError as error:
+        raise BuildError(str(error)) from None
+    held = {str(group.args[0]).strip('"') for group in typical.group.get_groups("cell")}
+    reference = settings.read()
+
+    def rewrite(name, model):
+        if name not in held:
+            print(f"cells build: {path} has no {name}, so its Verilog view has no specify block")
+            return model
+        try:
+            return library.with_specify(name, model, typical, reference)
+        except CharacteriseError as error:
+            raise BuildError(str(error)) from None
+
+    return rewrite
+
+
 def cells_build(args):
+    from .characterise.characteriser import CharacteriseError
+    from .characterise.settings import SettingsError
     from .views.build import BuildError, build, known_cells
     if args.all and args.names:
         print("knit-slice: give cell names or --all, not both", file=sys.stderr)
@@ -15,12 +47,31 @@ def cells_build(args):
     start = time.monotonic()
     try:
         names = known_cells() if args.all else list(dict.fromkeys(args.names))
-        build(names, install=not args.no_install)
-    except (BuildError, kit.KitError) as error:
+        build(names, install=not args.no_install, verilog=committed_specify(kit.ROOT))
+    except (BuildError, kit.KitError, CharacteriseError, SettingsError) as error:
         print(f"knit-slice: error: {error}", file=sys.stderr)
         return 1
     count = f"{len(names)} cell{'s' if len(names) != 1 else ''}"
     print(f"cells build: {count} in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def char(args):
+    from .characterise import library
+    from .characterise.characteriser import CharacteriseError
+    from .characterise.liberty import LibertyError
+    from .characterise.settings import SettingsError
+    from .spice.errors import SpiceError
+    from .views.build import known_cells
+    try:
+        kinds = [item.strip() for item in args.corner.split(",")] if args.corner else None
+        temperatures = library.parse_temperatures(args.temp) if args.temp else None
+        found = library.corners(kit.ROOT, kinds, temperatures)
+        names = list(dict.fromkeys(args.names)) if args.names else known_cells()
+        library.run(names, found, jobs=args.jobs, install=not args.no_install)
+    except (CharacteriseError, LibertyError, SettingsError, SpiceError, kit.KitError) as error:
+        print(f"knit-slice: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -66,6 +117,16 @@ def main(argv=None):
     table = cells.add_parser("table", help="print the README's cell and pin tables from each cell.toml")
     table.add_argument("--readme", action="store_true", help="write them into README.md in place of the old ones")
     table.set_defaults(run=cells_table)
+
+    characterise = groups.add_parser("char", help="characterise cells into Liberty, specify delays and datasheets")
+    characterise.add_argument("names", nargs="*", help="cell names; every cell under cells/ when none is given")
+    characterise.add_argument("--corner", help="corner kinds, such as typ,slow; the locked corners when neither "
+                                               "this nor --temp is given")
+    characterise.add_argument("--temp", help="temperatures in C, such as -40,27,125")
+    characterise.add_argument("--jobs", type=int, help="ngspice runs at once; the cores this process may use")
+    characterise.add_argument("--no-install", action="store_true",
+                              help="write under build/ only and leave lib/, verilog/ and doc/datasheets/ as they are")
+    characterise.set_defaults(run=char)
 
     primitives = groups.add_parser("primitives", help="primitive layouts").add_subparsers(dest="action", required=True)
     primitives.add_parser("build", help="draw the primitive sign-off layouts").set_defaults(run=primitives_build)

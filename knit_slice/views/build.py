@@ -108,8 +108,13 @@ def draw_cell(name, cells=CELLS):
         Path("build/gds") / f"{name}.gds": Library([layout]),
         Path("build/cdl") / f"{name}.cdl": source.read_text(),
         Path("build/lef") / f"{name}.lef": lef,
-        Path("build/verilog") / f"{name}.v": f"// {lef_view.HEADER} from cells/{name}/{name}.v\n" + model,
+        Path("build/verilog") / f"{name}.v": verilog_view(name, model),
     }
+
+
+def verilog_view(name, model):
+    """The Verilog view of a function model, with the header that names its generator."""
+    return f"// {lef_view.HEADER} from cells/{name}/{name}.v\n" + model
 
 
 def committed(relative):
@@ -118,7 +123,8 @@ def committed(relative):
     return Path(folder) / relative.name if folder in ("lef", "verilog") else None
 
 
-def build(names, root=None, log=print, install=True, cells=None):
+def build(names, root=None, log=print, install=True, cells=None, verilog=None):
+    """Draw the named cells and write their views; verilog, when given, rewrites each Verilog view's text."""
     root, cells = Path(root or ROOT), Path(cells or CELLS)
     known = known_cells(cells)
     names = list(dict.fromkeys(names))
@@ -134,6 +140,11 @@ def build(names, root=None, log=print, install=True, cells=None):
         start = time.monotonic()
         outputs.update(draw_cell(name, cells))
         log(f"cells build: drew {name} in {time.monotonic() - start:.2f} s")
+
+    # Let the caller add to each Verilog view, such as a specify block
+    if verilog:
+        for relative in [p for p in outputs if p.suffix == ".v"]:
+            outputs[relative] = verilog(relative.stem, outputs[relative])
 
     # Gather every cell into one library GDS when the whole set is built
     if sorted(names) == known:

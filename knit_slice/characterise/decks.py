@@ -1,0 +1,150 @@
+"""Characterisation decks"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..spice import deck as spice_deck
+from ..spice.errors import SpiceError
+
+NS = 1e-9
+PF = 1e-12
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class Copy:
+    """One instance of a cell in a deck, with its own supply, drivers and loads."""
+    label: str
+    cell: str
+    state: dict
+    loads: dict
+    pin: str = None
+    edge: str = None
+    slew: float = None
+    output: str = None
+    output_edge: str = None
+    charges: list = field(default_factory=list)
+
+    def measure(self, kind):
+        return f"{self.label}_{kind}".lower()
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    path: Path
+
+
+def read_netlist(path, name):
+    """An extracted netlist's subcircuit and its ports, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: the extracted netlist of {name} cannot be read ({error.strerror})") from None
+    found = [match for match in SUBCKT.finditer(text)]
+    if not found:
+        raise SpiceError(f"{path}: no .subckt line, so this is not an extracted netlist")
+    named = [match for match in found if match.group(1) == name]
+    if len(named) != 1:
+        raise SpiceError(f"{path}: {len(named)} subcircuits named {name}; the netlist holds one")
+
+    # Find the .ends that closes this subcircuit, before any other .subckt
+    rest = text[named[0].end():]
+    close = re.search(r"^\s*\.(ends|subckt)\b", rest, re.IGNORECASE | re.MULTILINE)
+    if not close or close.group(1).lower() != "ends":
+        raise SpiceError(f"{path}: the subcircuit {name} has no .ends")
+    return Netlist(name, named[0].group(2).split(), path)
+
+
+def node(index, pin):
+    return f"n{index}_{pin}".lower()
+
+
+def source(index, pin):
+    return f"v{index}_{pin}".lower()
+
+
+def supply(index):
+    return f"vdd{index}"
+
+
+def copy_lines(index, item, netlist, partners, vdd, settings, supplies):
+    """The instance, supply, drivers and loads of one copy."""
+    lines = [f"* {item.label}", f"{supply(index)} s{index} 0 {vdd:g}"]
+    nets = []
+    for port in netlist.ports:
+        if port == supplies[0]:
+            nets.append(f"s{index}")
+        elif port == supplies[1]:
+            nets.append("0")
+        elif port in item.state or port in item.loads:
+            nets.append(node(index, port))
+        else:
+            raise SpiceError(f"{netlist.path}: port {port} of {netlist.name} is neither a pin nor a supply")
+    lines.append(f"x{index} {' '.join(nets)} {netlist.name}")
+
+    # Drive the ramped pin and its partner rail together, and hold every other input
+    ramped = {}
+    if item.pin:
+        ramped[item.pin] = item.state[item.pin] == 0
+        if item.pin in partners:
+            ramped[partners[item.pin]] = not ramped[item.pin]
+    for pin, value in item.state.items():
+        if pin in ramped:
+            wave = spice_deck.ramp(vdd, ramped[pin], [settings.start * NS], settings.ramp(item.slew) * NS)
+        else:
+            wave = f"dc {value * vdd:g}"
+        lines.append(f"{source(index, pin)} {node(index, pin)} 0 {wave}")
+    for pin, load in item.loads.items():
+        lines.append(f"c{index}_{pin.lower()} {node(index, pin)} 0 {load * PF:g}")
+    return lines
+
+
+def copy_measures(index, item, vdd, settings):
+    stop = settings.stop * NS
+    start = settings.start * NS
+    measures = []
+
+    # Time the arc
+    if item.output:
+        measures.append(spice_deck.delay_measure(
+            item.measure("delay"), node(index, item.pin), item.edge,
+            node(index, item.output), item.output_edge, vdd))
+        measures.append(spice_deck.slew_measure(item.measure("slew"), node(index, item.output), item.output_edge, vdd))
+
+    # Take the supply's charge over the run and its static current before the edge
+    measures.append(spice_deck.charge_measure(item.measure("supply_charge"), supply(index), 0.0, stop))
+    window = (0.0, start / 2) if item.pin else (0.0, stop)
+    measures.append(f".meas tran {item.measure('static_charge')} avg i({supply(index)})"
+                    f" from={window[0]:.6g} to={window[1]:.6g}")
+    if not item.pin:
+        for pin in item.state:
+            measures.append(f".meas tran {item.measure(pin + '_static_charge')} avg i({source(index, pin)})"
+                            f" from={window[0]:.6g} to={window[1]:.6g}")
+
+    # Take each listed input's charge over the edge
+    for pin in item.charges:
+        measures.append(spice_deck.charge_measure(item.measure(pin + "_charge"), source(index, pin), start, stop))
+    return measures
+
+
+def build(name, title, corner, copies, netlists, partners, settings, supplies):
+    """One transient deck holding every copy, with the extracted netlists included."""
+    if not copies:
+        raise SpiceError(f"deck {name}: no copies to simulate")
+    labels = [item.label.lower() for item in copies]
+    repeated = sorted({label for label in labels if labels.count(label) > 1})
+    if repeated:
+        raise SpiceError(f"deck {name}: copy {', '.join(repeated)} appears twice")
+
+    body = [".option method=gear reltol=1e-4", ""]
+    measures = []
+    for index, item in enumerate(copies):
+        netlist = netlists[item.cell]
+        body += copy_lines(index, item, netlist, partners[item.cell], corner.vdd, settings, supplies)
+        measures += copy_measures(index, item, corner.vdd, settings)
+    includes = sorted({str(netlists[item.cell].path) for item in copies})
+    return spice_deck.deck(name, title, corner, body, measures, settings.max_step * NS, settings.stop * NS, includes)

@@ -1,0 +1,192 @@
+"""Library characterisation run"""
+
+import os
+import re
+import shutil
+import time
+from pathlib import Path
+
+from ..layout import schematic
+from ..layout.kit import ROOT
+from ..spice.corners import Corner, read_limits
+from ..spice.errors import SpiceError
+from ..spice.kit import kit_files
+from ..views.build import CELLS, BuildError, function_model, verilog_view
+from ..views.install import InstallError, write_all
+from . import characteriser, datasheet, liberty, picture, settings as settings_file, specify
+from .characteriser import CharacteriseError
+
+LIMITS = Path("signoff") / "knit_slice.limits.toml"
+KINDS = {"typ": "tt", "slow": "ss"}
+GENERATOR = "knit-slice char"
+TYPICAL = "typ"
+
+
+def corner_name(kind, vdd, temperature):
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"{temperature:g}".replace("-", "m")
+    return f"{kind}_{volts}V_{degrees}C"
+
+
+def locked(root):
+    """The locked corners, in the order of the limits file."""
+    path = Path(root) / LIMITS
+    try:
+        table = read_limits(path)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    found = []
+    for name, entry in table.items():
+        kind = next((kind for kind, process in KINDS.items() if process == entry.get("process")), None)
+        if kind is None:
+            raise CharacteriseError(f"{path}: corner {name} has process {entry.get('process')!r}, "
+                                    f"not one of {', '.join(KINDS.values())}")
+        found.append(Corner(name, name, f"mos_{entry['process']}", float(entry["vdd"]), float(entry["temp"])))
+    return found
+
+
+def corners(root, kinds=None, temperatures=None):
+    """The locked corners, or every combination of the kinds and temperatures asked for."""
+    shipped = locked(root)
+    if kinds is None and temperatures is None:
+        return shipped
+    kinds = kinds or sorted({kind_of(corner) for corner in shipped}, key=list(KINDS).index)
+    for kind in kinds:
+        if kind not in KINDS:
+            raise CharacteriseError(f"unknown corner kind {kind}; use {' or '.join(KINDS)}")
+    found = []
+    for kind in kinds:
+        supplies = sorted({corner.vdd for corner in shipped if kind_of(corner) == kind})
+        if len(supplies) != 1:
+            raise CharacteriseError(f"{LIMITS}: the {kind} corners give {len(supplies)} supply voltages, not one")
+        temps = temperatures or [corner.temperature for corner in shipped if kind_of(corner) == kind]
+        for temperature in temps:
+            name = corner_name(kind, supplies[0], temperature)
+            found.append(Corner(name, name, f"mos_{KINDS[kind]}", supplies[0], float(temperature)))
+    names = [corner.name for corner in found]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CharacteriseError(f"corner {', '.join(repeated)} is asked for twice")
+    return found
+
+
+def kind_of(corner):
+    return next(kind for kind, process in KINDS.items() if corner.models == f"mos_{process}")
+
+
+def core_count():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def typical(found):
+    return next((corner for corner in found if corner.name.startswith(TYPICAL + "_")), None)
+
+
+def with_specify(name, text, library, reference):
+    """A Verilog view with the specify delays of the typical library, which datasheet read."""
+    try:
+        arcs = specify.delays(library, name, reference.reference_slew, reference.reference_load)
+        if not arcs:
+            return text
+        return specify.insert(text, specify.block(arcs, reference.reference_slew, reference.reference_load),
+                              f"the Verilog view of {name}")
+    except datasheet.DatasheetError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def swing_pattern(name):
+    """The spec rows that hold a cell's full swing are named after it."""
+    return f"{name}_swing*"
+
+
+def datasheets(names, root, cells, libraries, folder):
+    """Each cell's datasheet and layout picture, rendered before anything is written."""
+    outputs = {}
+    for name in names:
+        try:
+            page = datasheet.render(name, root, libraries, swing_pattern(name))
+            layout = root / datasheet.LAYOUTS / f"{name}.gds"
+            drawing = picture.svg(layout, name, datasheet.shown(layout, root))
+        except (datasheet.DatasheetError, picture.PictureError) as error:
+            raise CharacteriseError(str(error)) from None
+        outputs[folder / f"{name}.md"] = page
+        outputs[folder / f"{name}.svg"] = drawing
+    return outputs
+
+
+def run(names, found, root=None, jobs=None, install=True, report=print, cells=None, extract=True):
+    """Characterise the cells at the corners and write Liberty, Verilog with specify, and datasheets."""
+    root = Path(root or ROOT)
+    cells = Path(cells or CELLS)
+    settings = settings_file.read()
+    jobs = jobs or core_count()
+    start = time.monotonic()
+    shipped = {corner.name for corner in locked(root)}
+
+    # Simulate in one run folder for this worker
+    run_dir = root / "build" / "char" / f"run{os.getpid()}"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    try:
+        kit = kit_files()
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    report(f"char: {len(names)} cells at {', '.join(corner.name for corner in found)}, {jobs} jobs")
+    results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
+                                         report=report, extract_first=extract)
+
+    # Write Liberty for every corner, in lib/ only for the shipped ones
+    outputs, libraries = {}, {}
+    for corner in found:
+        text = liberty.text(corner, results[corner.name], settings, GENERATOR)
+        folder = Path("lib") if install and corner.name in shipped else Path("build") / "lib"
+        outputs[folder / liberty.file_name(corner)] = text
+        libraries[corner.name] = (root / folder / liberty.file_name(corner), text)
+
+    # Add the typical library's delays to each Verilog view
+    base = typical(found)
+    if base is None:
+        report("char: no typical corner among those asked for, so the Verilog views are left as they are")
+    else:
+        try:
+            path, text = libraries[base.name]
+            typical_library = datasheet.read_library(path, base.name, text)
+        except datasheet.DatasheetError as error:
+            raise CharacteriseError(str(error)) from None
+        for name in names:
+            try:
+                circuit = schematic.read(cells / name / f"{name}.cdl")
+                text = verilog_view(name, function_model(name, circuit, cells))
+            except (BuildError, schematic.SchematicError) as error:
+                raise CharacteriseError(str(error)) from None
+            text = with_specify(name, text, typical_library, settings)
+            outputs[Path("build") / "verilog" / f"{name}.v"] = text
+            if install:
+                outputs[Path("verilog") / f"{name}.v"] = text
+
+    # Write the datasheets from the same libraries
+    folder = Path("doc") / "datasheets" if install else Path("build") / "datasheets"
+    outputs.update(datasheets(names, root, cells, libraries, folder))
+
+    try:
+        write_all(outputs, root)
+    except InstallError as error:
+        raise CharacteriseError(str(error)) from None
+    for relative in sorted(outputs):
+        report(f"char: wrote {relative}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    elapsed = time.monotonic() - start
+    report(f"char: {len(names)} cells at {len(found)} corners in {elapsed:.1f} s on {jobs} jobs")
+    return sorted(outputs), elapsed
+
+
+def parse_temperatures(text):
+    values = []
+    for item in text.split(","):
+        item = item.strip()
+        if not re.fullmatch(r"-?\d+(\.\d+)?", item):
+            raise CharacteriseError(f"temperature {item!r} is not a number in C")
+        values.append(float(item))
+    return values

@@ -1,0 +1,16 @@
+# Characterisation settings whose runs end about 1 ps after the slowest ramp, before any output crosses 50%
+
+slews = [0.001, 0.002, 0.003, 0.004, 0.005]
+
+[loads]
+"pass output" = [0.001, 0.003, 0.008, 0.02, 0.04]
+"driven output" = [0.001, 0.006, 0.02, 0.06, 0.15]
+
+[reference]
+slew = 0.003
+load = 0.003
+
+[transient]
+start = 0.05
+settle = 0.001
+max_step = 0.005

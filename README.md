@@ -26,6 +26,8 @@ Each cell's `cell.toml` gives its sites, its class, its dual-rail pairs and the 
 
 Each LEF pin carries the gate and diffusion areas that it reaches, as the kit's LEF does, for the router's antenna repair.
 
+Each cell has a one-page datasheet in `doc/datasheets/`, with its pin kinds, area, transistor count, delay, slew, energy and leakage at each corner, its full-swing limit and a picture of its layout.
+
 Both rails of a dual-rail pair must switch together. The Verilog model gives x on both outputs for any input state where a pair is not complementary, and signoff is told the same with `legal = "(A ^ A_N) & (B ^ B_N)"`.
 
 ## Getting started
@@ -34,11 +36,15 @@ On a fresh machine with the tools below, two commands are all you need. The firs
 
     make cells
 
-This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/`, all cells together in `build/gds/knit_slice.gds`, and each cell's LEF and Verilog into the committed folders `lef/` and `verilog/`. The second runs the tests and the whole sign-off, as CI does:
+This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/`, all cells together in `build/gds/knit_slice.gds`, and each cell's LEF and Verilog into the committed folders `lef/` and `verilog/`. After a change to a cell, characterise the library again with
+
+    make char
+
+which runs `knit-slice char` and rewrites the Liberty files in `lib/`, the specify blocks of the Verilog views and the datasheets. The last command runs the tests and the whole sign-off, as CI does:
 
     make ci
 
-`make ci` sets up the environment, runs the tests, the timed build and both sign-offs, and prints the time of each stage. It stops at the first stage that fails. It then prints the open items in `signoff/pending`, and the last line it prints is the library's verdict from signoff. When a stage has failed before signoff's run, that last line says which stage failed and that the library has no verdict.
+`make ci` sets up the environment, runs the timed build, the tests, the timed characterisation and both sign-offs, and prints the time of each stage. `make test` draws the cells and runs `signoff extract` before the tests, because some tests measure the extracted cells. It stops at the first stage that fails. It then prints the open items in `signoff/pending`, and the last line it prints is the library's verdict from signoff. When a stage has failed before signoff's run, that last line says which stage failed and that the library has no verdict.
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, ngspice, Icarus Verilog, KLayout, Magic and Netgen. `PDK_ROOT` defaults to `/opt/pdk` in the Makefile, the package and the scripts alike. You also need `signoff`, the project's sign-off tool. It runs the kit's KLayout DRC deck, extracts with Magic, compares with Netgen and simulates with ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -58,6 +64,36 @@ which gives DRC with the kit's KLayout deck, LVS of the Magic extraction against
 
 The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 and Via2) are drawn from `knit_slice/rules.toml` alone. `make signoff-primitives` draws each of them at its smallest and largest width and signs the set off in its own configuration, `signoff/primitives.toml`.
 
+## Characterisation
+
+`knit-slice char` characterises the cells on the netlists that signoff simulates. It first runs `signoff extract signoff/knit_slice.toml`, which writes `build/extracted/CELL.spice`, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run and one run folder for each process under `build/char/`. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
+
+The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%, and each input is driven by a straight ramp whose 20% to 80% time is the table's slew. Both rails of a dual-rail input pair ramp together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them. Every side state of an arc is first simulated at the middle of the table, and only the slowest state for each pin and output edge is tabled, so a delay is that of its slowest side state. Each arc has a 5 by 5 table of input slew and output load. The slew axis, a load axis for each kind of output, the reference point and the transient timing are set once in `knit_slice/characterise/settings.toml`.
+
+The same runs give the other figures of the library.
+
+| figure | how it is measured |
+|---|---|
+| pin capacitance | the charge that the pin's source delivers over one edge, divided by the swing, with every output at the reference load, averaged over the legal side states and both edges; for a pass input this includes the output load that charges through it |
+| leakage | the power that every source delivers in each legal held state, and their mean as the cell's figure |
+| internal energy | the energy drawn from VDD over the edge, less the static draw and the CV2 of each output load that rises |
+
+A pass output's load is charged mostly through its pass input, so its internal energy is small and may be negative at heavy loads. Each output of a dual-rail pair carries the energy of the whole cell, because signoff compares each output's rise plus fall energy with the whole cell's, so a power tool that adds both rails of a pair counts the cell's internal energy twice.
+
+The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. The files of the three locked corners go to `lib/`, and those of any other corner to `build/lib/`. The Verilog views get a specify block with the delays of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
+
+You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships. `--no-install` writes everything under `build/` and leaves the committed files as they are.
+
+The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, or when a table, datasheet or picture cannot be completed.
+
+ks_xor2_1 at the three locked corners took 51 s of wall time on two cores (`taskset -c 0,1 knit-slice char --no-install` on the development machine, with other runs beside it), which is the figure to plan further cells against. The time of each CI run is in its log under the stage `char-timed`.
+
+## Full swing and the planted fault
+
+The spec rows `ks_xor2_1_swing` and `ks_xor2_1_swing_150c` hold ks_xor2_1's outputs to full swing over every legal input vector on the extracted netlist, at the slow corner at -40 C and 125 C, and as a stretch row at 150 C. Their bench, `benches/xor_swing.sp`, drives each input rail from a kit sg13g2_inv_1 and loads each output rail with four kit inverter inputs. The limit is in the spec rows of `signoff/knit_slice.toml`, and the datasheet states it from there.
+
+The patch `tests/faults/xor_rail_swap.patch` swaps the rails of input A inside ks_xor2_1's schematic and layout alike, and signoff's faults check must see it fail the logic check of ks_xor2_1. Its build command runs the package as `.venv/bin/python -m knit_slice.cli`, because the editable install behind `.venv/bin/knit-slice` would read and write the original tree rather than signoff's copy.
+
 ## Commands
 
 | command | what it does |
@@ -66,6 +102,9 @@ The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 
 | `knit-slice cells build NAME ...` | the named cells only |
 | `knit-slice cells build --all --no-install` | the views under `build/` only, for signoff's `rebuilt` check |
 | `knit-slice cells table --readme` | the cell and pin tables of this README, from each `cell.toml` and schematic |
+| `knit-slice char` | Liberty at the locked corners in `lib/`, specify blocks in `verilog/` and datasheets in `doc/datasheets/` |
+| `knit-slice char --corner typ,slow --temp -40,27,125` | the same at every combination of corner kind and temperature |
+| `knit-slice char --no-install` | the same under `build/` only, for signoff's `rebuilt` check |
 | `knit-slice primitives build` | the primitive layouts under `build/primitives/` |
 | `python tools/import_rules.py` | copies the kit's DRC rule table into `knit_slice/rules.toml`, refusing a table with a needed rule out of range or a repeated key |
 | `python studies/review_cases.py` | the second review's cases on the ks_xor2_1 schematic |
@@ -92,7 +131,7 @@ Everything that is not met or not built yet is a row in `signoff/pending`, which
 
 A row whose reason starts with `tool:` marks an item that signoff itself cannot judge, with the project's own check that stands in for it. signoff does not compare cells without devices with the kit, so `tests/test_original.py` holds ks_tapfill_1 apart from every kit filler in diffusion, poly and Metal1.
 
-ks_xor2_1's rising output waits for the other rail to fall, so its delay grows with the other rail's load, which Liberty tables indexed by their own pin's load cannot show. The stretch row `xor_other_rail_rise` measures this on the extracted cell at every corner and gates nothing until the characteriser states a worst-case load for the other rail.
+ks_xor2_1's rising output waits for the other rail to fall, so its delay grows with the other rail's load, which Liberty tables indexed by their own pin's load cannot show. The tables take both rails at the same load. The stretch row `xor_other_rail_rise` measures the effect on the extracted cell at every corner and gates nothing until the tables carry the other rail's load as a third index.
 
 ## Repository layout
 
@@ -102,11 +141,13 @@ ks_xor2_1's rising output waits for the other rail to fall, so its delay grows w
 | `knit_slice/layout/` | kit paths, the schematic and cell description readers, primitives and the slice frame |
 | `knit_slice/views/` | the GDS, LEF and Verilog views, the staged install, the README tables and the cell build |
 | `knit_slice/spice/` | deck writer, ngspice runner, measurement parser, locked corners and the RC hand check |
+| `knit_slice/characterise/` | arcs and side states, the characterisation decks, Liberty, specify blocks, datasheets and their settings |
 | `cells/NAME/` | each cell's schematic (`NAME.cdl`), placement script (`layout.py`), Verilog function and `cell.toml` |
-| `lef/`, `verilog/` | committed views, generated by `knit-slice cells build` |
+| `lef/`, `verilog/` | committed views, generated by `knit-slice cells build`, with specify blocks from `knit-slice char` |
+| `lib/`, `doc/datasheets/` | committed Liberty files and datasheets, generated by `knit-slice char` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/`, `studies/` | ngspice decks and study scripts |
-| `tests/` | unit tests, with inputs in `tests/cases/` |
+| `tests/` | unit tests, with inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
 | `doc/` | the design review table and study reports |
 
 Each stage of the package imports only from the stages listed above it, and `tests/test_stages.py` holds it to that order.
