@@ -298,3 +298,13 @@ def test_failed_measurement_fails_the_run_and_writes_nothing(tmp_path, monkeypat
     assert list((root / "lib").iterdir()) == []
     assert not (root / "verilog").exists()
     assert not (root / "build" / "lib").exists() and not (root / "build" / "verilog").exists()
+
+
+@pytest.mark.parametrize("kinds, temperatures, expected", [
+    (None, None, True), (["typ", "slow"], None, True), (["slow", "typ"], None, True),
+    (["typ"], None, False), (["typ", "slow"], "-40,27,125", False), (None, "27", False),
+], ids=["default", "both_kinds", "kinds_reversed", "typ_only", "every_temperature", "one_temperature"])
+def test_only_the_locked_corners_install(kinds, temperatures, expected):
+    print(f"asking whether --corner {kinds} --temp {temperatures} is the locked set")
+    found = library.corners(ROOT, kinds, library.parse_temperatures(temperatures) if temperatures else None)
+    assert library.locked_set(found, library.locked(ROOT)) is expected

@@ -81,7 +81,13 @@ def core_count():
         return os.cpu_count() or 1
 
 
+def locked_set(found, shipped):
+    """Whether a run's corners are the locked ones, each once."""
+    return sorted(corner.name for corner in found) == sorted(corner.name for corner in shipped)
+
+
 def typical(found):
+    """The typical corner among the locked ones, whose library gives the specify delays."""
     return next((corner for corner in found if corner.name.startswith(TYPICAL + "_")), None)
 
 
@@ -124,7 +130,12 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
     settings = settings_file.read()
     jobs = jobs or core_count()
     start = time.monotonic()
-    shipped = {corner.name for corner in locked(root)}
+    shipped = locked(root)
+
+    # Install only a run of exactly the locked corners, so the committed files always come from one
+    if install and not locked_set(found, shipped):
+        report("char: the corners asked for are not the locked ones, so everything is written under build/")
+        install = False
 
     # Simulate in one run folder for this worker
     run_dir = root / "build" / "char" / f"run{os.getpid()}"
@@ -137,18 +148,19 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
     results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
                                          report=report, extract_first=extract)
 
-    # Write Liberty for every corner, in lib/ only for the shipped ones
+    # Write Liberty for every corner
     outputs, libraries = {}, {}
     for corner in found:
         text = liberty.text(corner, results[corner.name], settings, GENERATOR)
-        folder = Path("lib") if install and corner.name in shipped else Path("build") / "lib"
+        folder = Path("lib") if install else Path("build") / "lib"
         outputs[folder / liberty.file_name(corner)] = text
         libraries[corner.name] = (root / folder / liberty.file_name(corner), text)
 
     # Add the typical library's delays to each Verilog view
-    base = typical(found)
-    if base is None:
-        report("char: no typical corner among those asked for, so the Verilog views are left as they are")
+    base = typical(shipped)
+    if base is None or base.name not in libraries:
+        report("char: the locked typical corner is not among those asked for, so the Verilog views are left as "
+               "they are")
     else:
         try:
             path, text = libraries[base.name]

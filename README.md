@@ -80,13 +80,13 @@ The same runs give the other figures of the library.
 
 A pass output's load is charged mostly through its pass input, so its internal energy is small and may be negative at heavy loads. Each output of a dual-rail pair carries the energy of the whole cell, because signoff compares each output's rise plus fall energy with the whole cell's, so a power tool that adds both rails of a pair counts the cell's internal energy twice.
 
-The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. The files of the three locked corners go to `lib/`, and those of any other corner to `build/lib/`. The Verilog views get a specify block with the delays of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
+The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. A run of exactly the three locked corners installs its files into `lib/`, and any other run writes all of its files under `build/`. The Verilog views get a specify block with the delays of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
 
-You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships. `--no-install` writes everything under `build/` and leaves the committed files as they are.
+You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships, and only such a run changes the committed files. `--no-install` writes everything under `build/` and leaves the committed files as they are.
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, or when a table, datasheet or picture cannot be completed.
 
-ks_xor2_1 at the three locked corners took 51 s of wall time on two cores (`taskset -c 0,1 knit-slice char --no-install` on the development machine, with other runs beside it), which is the figure to plan further cells against. The time of each CI run is in its log under the stage `char-timed`.
+In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners. All of it is ks_xor2_1, whose 28 screening copies and 200 table copies per corner make two ngspice runs of about 2 s and 22 s to 24 s at each corner in that run, and ks_tapfill_1 has nothing to simulate. That is the figure to plan further cells against, by their arcs and side states, within the plan's 12 minutes for the library. Each CI run prints its own time in the stage `char-timed`.
 
 ## Full swing and the planted fault
 
