@@ -294,4 +294,9 @@ These came up while ``knit-slice char`` was written and ks_xor2_1 was taken thro
      - The static levels of a restored pair sit within microvolts of the rails, so signoff took the swing figure in mV for one that lacks its unit's prefix and would not judge it.
      - The bench lists ``swing_miss_mv`` under ``as_printed``, which tells signoff that the small value is in mV as printed.
      - ``tests/test_swing_bench.py``, which holds the figure's arithmetic to a stand-in cell
+   * - C6
+     - serious
+     - Liberty gives each dual-rail cell arcs from the true rail of each input pair only, because its functions name only true rails and signoff's liberty check holds every arc to the function. OpenSTA therefore times no path through a complement rail, and a late complement rail would pass.
+     - Still open and listed. The tiler and the routed block must hold both rails of each pair to the same arrival, or the Liberty must carry the complement rails' arcs in a form that signoff accepts.
+     - pending ``plan:char:complement_rails``
 

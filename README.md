@@ -68,7 +68,7 @@ The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 
 
 `knit-slice char` characterises the cells on the netlists that signoff simulates. It first runs `signoff extract signoff/knit_slice.toml`, which writes `build/extracted/CELL.spice`, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run and one run folder for each process under `build/char/`. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
 
-The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%, and each input is driven by a straight ramp whose 20% to 80% time is the table's slew. Both rails of a dual-rail input pair ramp together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them. Every side state of an arc is first simulated at the middle of the table, and only the slowest state for each pin and output edge is tabled, so a delay is that of its slowest side state. Each arc has a 5 by 5 table of input slew and output load. The slew axis, a load axis for each kind of output, the reference point and the transient timing are set once in `knit_slice/characterise/settings.toml`.
+The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%, and each input is driven by a straight ramp whose 20% to 80% time is the table's slew. Both rails of a dual-rail input pair ramp together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them. Every side state of an arc is first simulated at the middle of the table, and only the slowest state for each pin and output edge is tabled, so a delay is that of its slowest side state. Each arc has a 5 by 5 table of input slew and output load. Arcs start from the true rail of each input pair, which the cell's functions name, so OpenSTA does not time a path through a complement rail, and that gap is listed in `signoff/pending`. The slew axis, a load axis for each kind of output, the reference point and the transient timing are set once in `knit_slice/characterise/settings.toml`.
 
 The same runs give the other figures of the library.
 
