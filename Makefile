@@ -4,12 +4,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 VENV ?= .venv
 BIN := $(VENV)/bin
-CI_STAGES := setup cells-timed test char-timed signoff-primitives signoff-library
+CI_STAGES := setup cells-timed test char-timed block baseline signoff-primitives signoff-library
 VERDICT := build/ci/knit_slice.signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all setup rules cells cells-timed extracted char char-timed primitives test signoff signoff-library signoff-primitives ci clean
+.PHONY: all setup rules cells cells-timed extracted char char-timed primitives test block baseline signoff signoff-library signoff-primitives ci clean
 
 all: cells
 
@@ -40,8 +40,26 @@ extracted: cells-timed
 signoff-primitives: primitives
 	signoff run signoff/primitives.toml
 
+# Place and route the block of row cells for signoff's routed check
+block: cells-timed
+	@start=$$(date +%s); \
+	flow/run.sh block; \
+	echo "block: took $$(( $$(date +%s) - start )) s"
+
+# Take the kit-cell multiplier through the same flow, measure it and the cells, and write the comparison under build/
+baseline: setup
+	@start=$$(date +%s); \
+	flow/run.sh baseline && \
+	flow/baseline/measure.sh && \
+	$(BIN)/python studies/baseline_energy.py --results build/flow/baseline/results/ihp-sg13g2/baseline/base && \
+	$(BIN)/python studies/cell_compare.py && \
+	$(BIN)/python studies/comparison.py; \
+	status=$$?; \
+	echo "baseline: took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
 # Rebuild views under build/ only, so signoff's rebuilt check compares them with the committed ones
-signoff: cells-timed char-timed signoff-library
+signoff: cells-timed char-timed block baseline signoff-library
 
 signoff-library:
 	@mkdir -p $(dir $(VERDICT))

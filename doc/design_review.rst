@@ -73,7 +73,7 @@ The first review read the requirements and the first plan and backed its finding
      - minor
      - The platform puts Metal2 on a 0.42 um x pitch, which misses the 0.48 um site grid, so most Metal1 pins are off track.
      - The flow overrides the tracks with Metal2 at 0.48 um in x and Metal1 and Metal3 at 0.42 um in y.
-     - pending ``plan:block:routed``
+     - ``make block`` with ``flow/make_tracks.tcl`` and signoff's ``routed`` check of its result; ``tests/test_flow.py``, which holds the tracks and the core origin to the slice template
    * - R12
      - minor
      - Three width groups at 11 values need 1,331 runs, and a finer step without a narrower range grows as a cube.
@@ -300,3 +300,42 @@ These came up while ``knit-slice char`` was written and ks_xor2_1 was taken thro
      - Still open and listed. The tiler and the routed block must hold both rails of each pair to the same arrival, or the Liberty must carry the complement rails' arcs in a form that signoff accepts.
      - pending ``plan:char:complement_rails``
 
+Findings while routing the block and building the baseline
+----------------------------------------------------------
+
+These came up while ``make block`` and ``make baseline`` were written and their results compared with the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - B1
+     - serious
+     - Driven by kit inverters and loaded by four inverter inputs, the extracted ks_xor2_1 takes 157 ps from B falling to Y rising at typical, where its Liberty gives 114 ps at the same slew and load. Y charges through the inverter on A, which the tables model as an ideal source, so OpenSTA is low for every path that enters a pass input from a real driver. With ideal sources on A the same bench gives 119 ps.
+     - Still open. The chain study measures the error against the driver, depth and load, and the characterisation or the pass-input limits must follow from it. The comparison's second-method check holds the ratio inside 0.8 to 1.5, which catches a factor of 2 but not this error.
+     - pending ``plan:study:chain``, ``plan:study:path_timing``; the check of run C1 in ``doc/comparison.md``
+   * - B2
+     - minor
+     - The flow's ihp-sg13g2 platform carries revision 0.1.3 of sg13g2_stdcell, while the kit under ``PDK_ROOT`` is 0.1.4. Their Liberty files differ in footprints and conditions, and their technology LEF files in the TopMetal1 pitch and the via rules.
+     - The flow places and routes with the platform's files, whose power grid scripts match its LEF, and the baseline is timed and its power computed with the kit's own Liberty.
+     - ``flow/baseline/measure.sh`` and ``studies/baseline_energy.py``, which read the Liberty under ``PDK_ROOT``
+   * - B3
+     - minor
+     - The characteriser's reader of extracted netlists took every line after a ``.subckt`` line that held no ``=`` for more ports, so a cell whose netlist begins with a bare capacitor, such as ks_tapfill_1's, read as a subcircuit with no ``.ends``.
+     - The port list ends at its own line.
+     - ``tests/test_characteriser.py::test_body_line_without_parameters_is_not_read_as_ports``
+   * - B4
+     - minor
+     - OpenROAD's ``write_verilog`` leaves a cell with no signal pins out of the netlist, so ks_tapfill_1 is in the block's database and GDS but not in ``6_final.v``.
+     - None needed for the ``routed`` check, which reads the database and the GDS. Studies that read the routed netlist must not count on it.
+     - signoff's ``routed`` check, which finds ks_tapfill_1 in the block
+   * - B5
+     - minor
+     - The staged install put the Python handlers back before it opened the signal mask. A SIGHUP that a numpy thread took in that moment ran the restored handler, whose exception then tried to end the process by its own signal while the mask still held it, so the build exited with status 1 and a traceback instead of by SIGHUP. ``tests/test_install.py`` failed on this about once in 25 runs.
+     - The mask is opened first, and every handler goes back even when one put back earlier runs and raises.
+     - ``tests/test_install.py::test_held_signals_opens_the_mask_before_a_restored_handler_runs``, which fails on the old order

@@ -87,6 +87,12 @@ def test_good_netlist_is_prepared(tmp_path):
     assert lines == ["ks_xor2_1: 4 legal states, 4 arcs"]
 
 
+
+def test_body_line_without_parameters_is_not_read_as_ports():
+    print("reading a subcircuit whose first body line holds no parameters")
+    netlist = decks.read_netlist(NETLISTS / "bare_body.spice", "ks_tapfill_1")
+    assert netlist.ports == ["VDD", "VSS"]
+
 # Copies
 
 def xor2():

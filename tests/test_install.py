@@ -277,6 +277,31 @@ def test_held_signals_restores_the_mask_after_an_error():
     assert signal.pthread_sigmask(signal.SIG_BLOCK, ()) == before
 
 
+def test_held_signals_opens_the_mask_before_a_restored_handler_runs(monkeypatch):
+    print("running a restored handler that raises while held signals puts the handlers back")
+    before = signal.pthread_sigmask(signal.SIG_BLOCK, ())
+    original = {number: signal.getsignal(number) for number in install.HELD}
+    real = signal.signal
+    masks = []
+
+    # Let the first handler put back run at once, as a signal taken by another thread would
+    def putting_back(number, handler):
+        previous = real(number, handler)
+        if handler is original[number] and not masks:
+            masks.append(signal.pthread_sigmask(signal.SIG_BLOCK, ()))
+            raise Raised("the restored handler ran")
+        return previous
+
+    monkeypatch.setattr(signal, "signal", putting_back)
+    with pytest.raises(Raised):
+        with install.held_signals():
+            pass
+    monkeypatch.undo()
+    assert masks == [before]
+    assert {number: signal.getsignal(number) for number in install.HELD} == original
+    assert signal.pthread_sigmask(signal.SIG_BLOCK, ()) == before
+
+
 def test_held_signals_leaves_other_threads_alone():
     print("entering held signals from a second thread")
     masks = []
@@ -533,10 +558,11 @@ def test_sigint_during_a_real_build_changes_the_views_as_a_whole(tmp_path):
         print(f"  SIGINT {delay:.4f} s {anchor}: exit {code}, last phase {landed}, views {state}")
         outcomes.append(state)
 
-        # Let a SIGINT inside the numpy import end as an ImportError with exit 1
+        # Let a SIGINT during start-up end with exit 1, as an ImportError inside the numpy import or,
+        # on a loaded machine where the early signals land sooner, as Python's fatal error in its site import.
         last = err.rstrip().splitlines()[-1] if err.strip() else ""
         if code == 1 and not phases:
-            assert last == NUMPY_IMPORT, err
+            assert last == NUMPY_IMPORT or (last == "KeyboardInterrupt" and "init_import_site" in err), err
         else:
             assert code in (0, -signal.SIGINT), err
             assert last == "" or last.startswith("KeyboardInterrupt"), err

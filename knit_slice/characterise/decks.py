@@ -9,7 +9,7 @@ from ..spice.errors import SpiceError
 
 NS = 1e-9
 PF = 1e-12
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)((?:\s+[^\s=]+)*)\s*$", re.IGNORECASE | re.MULTILINE)
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+[^\s=]+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass

@@ -47,13 +47,28 @@ def held_signals():
                 handlers[number] = signal.signal(number, lambda received, frame: deferred.append(received))
         yield
     finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+        # Open the mask before the handlers go back. A signal that another thread took may run a
+        # restored handler at once, and one that raises to end the process needs its signal open.
         signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+        try:
+            restore_handlers(handlers)
+        finally:
+            # Send the deferred signals again, now to their own handlers
+            for number in dict.fromkeys(deferred):
+                signal.raise_signal(number)
 
-        # Send the deferred signals again, now to their own handlers
-        for number in dict.fromkeys(deferred):
-            signal.raise_signal(number)
+
+def restore_handlers(handlers):
+    """Put every handler back, even when one put back earlier runs and raises."""
+    pending = list(handlers.items())
+    try:
+        while pending:
+            number, handler = pending[0]
+            signal.signal(number, handler)
+            pending.pop(0)
+    finally:
+        for number, handler in pending:
+            signal.signal(number, handler)
 
 
 class Ended(BaseException):

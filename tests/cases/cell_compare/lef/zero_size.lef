@@ -1,0 +1,6 @@
+VERSION 5.8 ;
+MACRO ks_xor2_1
+  CLASS CORE ;
+  SIZE 0 BY 3.78 ;
+END ks_xor2_1
+END LIBRARY

@@ -1,0 +1,83 @@
+/* Kit-like stand-in: each table's middle is the mean of its four values */
+library (sg13g2_stdcell_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  lu_table_template (TIMING_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1");
+    index_2 ("0.005, 0.02");
+  }
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.003125;
+    }
+  }
+  cell (sg13g2_xor2_1) {
+    area : 14.5152;
+    pin (X) {
+      direction : "output";
+      function : "(A^B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "B";
+        cell_rise (TIMING_2x2) {
+          values ("0.2, 0.4", "0.6, 0.8");
+        }
+        rise_transition (TIMING_2x2) {
+          values ("0.1, 0.2", "0.3, 0.4");
+        }
+        cell_fall (TIMING_2x2) {
+          values ("0.1, 0.2", "0.3, 0.4");
+        }
+        fall_transition (TIMING_2x2) {
+          values ("0.05, 0.1", "0.15, 0.2");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_2x2) {
+          values ("9.9, 9.9", "9.9, 9.9");
+        }
+        rise_transition (TIMING_2x2) {
+          values ("9.9, 9.9", "9.9, 9.9");
+        }
+        cell_fall (TIMING_2x2) {
+          values ("9.9, 9.9", "9.9, 9.9");
+        }
+        fall_transition (TIMING_2x2) {
+          values ("9.9, 9.9", "9.9, 9.9");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0057;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.0051;
+    }
+  }
+}

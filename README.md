@@ -44,9 +44,9 @@ which runs `knit-slice char` and rewrites the Liberty files in `lib/`, the speci
 
     make ci
 
-`make ci` sets up the environment, runs the timed build, the tests, the timed characterisation and both sign-offs, and prints the time of each stage. `make test` draws the cells and runs `signoff extract` before the tests, because some tests measure the extracted cells. It stops at the first stage that fails. It then prints the open items in `signoff/pending`, and the last line it prints is the library's verdict from signoff. When a stage has failed before signoff's run, that last line says which stage failed and that the library has no verdict.
+`make ci` sets up the environment, runs the timed build, the tests, the timed characterisation, the routed block, the kit baseline and both sign-offs, and prints the time of each stage. `make test` draws the cells and runs `signoff extract` before the tests, because some tests measure the extracted cells. It stops at the first stage that fails. It then prints the open items in `signoff/pending`, and the last line it prints is the library's verdict from signoff. When a stage has failed before signoff's run, that last line says which stage failed and that the library has no verdict.
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, ngspice, Icarus Verilog, KLayout, Magic and Netgen. `PDK_ROOT` defaults to `/opt/pdk` in the Makefile, the package and the scripts alike. You also need `signoff`, the project's sign-off tool. It runs the kit's KLayout DRC deck, extracts with Magic, compares with Netgen and simulates with ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, ngspice, Icarus Verilog, KLayout, Magic and Netgen, and for the block and the baseline Yosys, OpenROAD, OpenSTA and OpenROAD-flow-scripts, whose `flow` folder `FLOW_HOME` names (default `/opt/orfs/flow`). `PDK_ROOT` defaults to `/opt/pdk` in the Makefile, the package and the scripts alike. You also need `signoff`, the project's sign-off tool. It runs the kit's KLayout DRC deck, extracts with Magic, compares with Netgen and simulates with ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ### The virtual environment
 
@@ -94,6 +94,33 @@ The spec rows `ks_xor2_1_swing` and `ks_xor2_1_swing_150c` hold ks_xor2_1's outp
 
 The patch `tests/faults/xor_rail_swap.patch` swaps the rails of input A inside ks_xor2_1's schematic and layout alike, and signoff's faults check must see it fail the logic check of ks_xor2_1. Its build command runs the package as `.venv/bin/python -m knit_slice.cli`, because the editable install behind `.venv/bin/knit-slice` would read and write the original tree rather than signoff's copy.
 
+## The routed block and the kit baseline
+
+`make block` places and routes `flow/block/ks_block.v` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, and signoff's `routed` check runs the kit's DRC and LVS on the result. The block splits four inputs into dual-rail pairs with kit cells, chains their parity through three ks_xor2_1, buffers both output rails into kit cells and holds one ks_tapfill_1, so every row cell of the library sits in OpenROAD rows beside the kit's cells. The flow reads the library's committed LEF and typical Liberty and the GDS under `build/gds/`.
+
+The platform is used where it is installed, and nothing of it is copied or changed. Two settings of its own are overridden through the flow's variables.
+
+| variable | value | reason |
+|---|---|---|
+| `MAKE_TRACKS` | `flow/make_tracks.tcl` | The platform puts Metal2 on a 0.42 um x pitch, which misses the 0.48 um site grid and most of the cells' pins. The script puts Metal2 at 0.48 um in x and Metal1 and Metal3 at 0.42 um in y, as the slice template states. |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | The kit's decap cells break rule M1.b of the kit's DRC deck, so the rows are filled with plain fill cells. |
+
+The core of both designs starts on that grid, 24 um inside the die, and measures 100.8 um by 102.06 um, room for the platform's power ring around it.
+
+`make baseline` takes the kit-cell multiplier `flow/baseline/kit_mult8.v`, the signed product written as `$signed(a) * $signed(b)`, through the same flow with sg13g2_stdcell alone. It then measures the routed design and the cell comparison and writes `build/doc/comparison.md`, which signoff's `rebuilt` check holds equal to the committed `doc/comparison.md`. After a change that moves a figure, `.venv/bin/python studies/comparison.py --out doc/comparison.md` writes the committed page from the last runs.
+
+| step | what it gives |
+|---|---|
+| `flow/run.sh baseline` | the routed multiplier under `build/flow/baseline/` |
+| `flow/baseline/measure.sh` | cell and core area from OpenROAD, and the critical path at the kit's typical and slow corners from OpenSTA with the routed SPEF |
+| `studies/baseline_energy.py` | energy per multiply on the committed vector set `flow/baseline/vectors.txt`, from ngspice on the routed netlist and from OpenSTA on an SDF-annotated Icarus run, which must agree within a stated band |
+| `studies/cell_compare.py` | ks_xor2_1 against the kit's sg13g2_xor2_1 and sg13g2_xnor2_1 in area, delay and energy, each driven by kit inverters and loaded by kit inverter inputs, with a check of one delay of each against its Liberty |
+| `studies/comparison.py` | the page, in which each figure names the run that made it |
+
+The flow places and routes with the platform's copy of the kit's files, which is revision 0.1.3 of sg13g2_stdcell, and the baseline is timed and its power computed with the kit's own Liberty under `PDK_ROOT`, revision 0.1.4. The virtual clock of the baseline is 2.5 ns. A 2.0 ns clock gave the same critical path of 2.40 ns at the typical corner with 18% more cell area.
+
+Each step prints its progress, and `flow/run.sh` prints the time of each stage of the flow. A missing flow or tool, a missing view, a failed stage or a stage that leaves no result stops the target with a message naming it. OpenROAD gave the same database with 2 and with 4 threads, so the page does not depend on the core count. `write_verilog` leaves ks_tapfill_1 out of `6_final.v`, because it has no signal pins, but it is placed in the database and the GDS.
+
 ## Commands
 
 | command | what it does |
@@ -105,6 +132,8 @@ The patch `tests/faults/xor_rail_swap.patch` swaps the rails of input A inside k
 | `knit-slice char` | Liberty at the locked corners in `lib/`, specify blocks in `verilog/` and datasheets in `doc/datasheets/` |
 | `knit-slice char --corner typ,slow --temp -40,27,125` | the same at every combination of corner kind and temperature |
 | `knit-slice char --no-install` | the same under `build/` only, for signoff's `rebuilt` check |
+| `make block` | the routed block of row cells under `build/flow/block/`, for signoff's `routed` check |
+| `make baseline` | the routed kit-cell multiplier, its measurements, the cell comparison and `build/doc/comparison.md` |
 | `knit-slice primitives build` | the primitive layouts under `build/primitives/` |
 | `python tools/import_rules.py` | copies the kit's DRC rule table into `knit_slice/rules.toml`, refusing a table with a needed rule out of range or a repeated key |
 | `python studies/review_cases.py` | the second review's cases on the ks_xor2_1 schematic |
@@ -146,7 +175,9 @@ ks_xor2_1's rising output waits for the other rail to fall, so its delay grows w
 | `lef/`, `verilog/` | committed views, generated by `knit-slice cells build`, with specify blocks from `knit-slice char` |
 | `lib/`, `doc/datasheets/` | committed Liberty files and datasheets, generated by `knit-slice char` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `flow/` | the OpenROAD flow's driver, the track script and the block's and the baseline's configurations |
 | `benches/`, `studies/` | ngspice decks and study scripts |
+| `doc/comparison.md` | the comparison with the kit, generated by `make baseline` |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
 | `doc/` | the design review table and study reports |
 
