@@ -47,7 +47,7 @@ block: cells-timed
 	echo "block: took $$(( $$(date +%s) - start )) s"
 
 # Take the kit-cell multiplier through the same flow, measure it and the cells, and write the comparison under build/
-baseline: setup
+baseline: cells-timed
 	@start=$$(date +%s); \
 	flow/run.sh baseline && \
 	flow/baseline/measure.sh && \

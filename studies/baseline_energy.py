@@ -21,7 +21,7 @@ from knit_slice.spice.corners import Corner  # noqa: E402
 from knit_slice.spice.deck import charge_measure, deck  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.kit import STDCELL, kit_files  # noqa: E402
-from knit_slice.spice.measures import FAILED, RESULT, SECTION  # noqa: E402
+from knit_slice.spice.measures import parse_measures  # noqa: E402
 
 FLOW = ROOT / "flow" / "baseline"
 VECTORS = FLOW / "vectors.txt"
@@ -673,35 +673,10 @@ def bench_deck(netlist, cells, caps, pairs, corner=CORNER, period=PERIOD):
 
 def parse_values(stdout, stderr, expected, source):
     """Every expected measurement of one run, as a finite number of any sign."""
-    failed = FAILED.findall(stdout + "\n" + stderr)
-    if failed:
-        raise EnergyError(f"{source}: measurement failed: {', '.join(failed[:5])}")
-    errors = [line.strip() for line in stderr.splitlines() if "error" in line.lower()]
-    errors += [line.strip() for line in stdout.splitlines() if line.strip().lower().startswith("error")]
-    if errors:
-        raise EnergyError(f"{source}: ngspice reported: {errors[0]}")
-    if SECTION not in stdout:
-        raise EnergyError(f"{source}: no measurement section in the ngspice output")
-    values = {}
-    for line in stdout.split(SECTION, 1)[1].splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("Total "):
-            break
-        match = RESULT.match(line)
-        if not match:
-            raise EnergyError(f"{source}: unparsed line in the measurement section: {line!r}")
-        name = match.group(1).lower()
-        if name not in expected:
-            raise EnergyError(f"{source}: unexpected measurement {name}")
-        if name in values:
-            raise EnergyError(f"{source}: measurement {name} appears twice")
-        values[name] = number(match.group(2), f"{source}: measurement {name}")
-    missing = [name for name in expected if name not in values]
-    if missing:
-        raise EnergyError(f"{source}: measurement missing: {', '.join(missing[:5])}")
-    return values
+    try:
+        return parse_measures(stdout, stderr, expected, source, any_sign=set(expected))
+    except SpiceError as error:
+        raise EnergyError(str(error)) from None
 
 
 def check_spice_products(values, pairs, vdd):

@@ -179,6 +179,18 @@ def test_parser_holds_times_positive():
     assert parse(GOOD.replace("9.205528e-11", "1.000000e-15"))["y_rise_light"] == 1e-15
 
 
+
+def test_parser_takes_any_sign_for_named_measurements():
+    print("parsing a level at zero and below, named as any sign, and the same level as a time")
+    for level in ("0.000000e+00", "-1.000000e-03"):
+        stdout = GOOD.replace("9.205528e-11", level)
+        values = parse_measures(stdout, "", ["y_rise_light", "y_rise_heavy", "hand_charge"], "test",
+                                any_sign={"y_rise_light"})
+        assert values["y_rise_light"] == float(level)
+        with pytest.raises(SpiceError, match="y_rise_light is not a positive time"):
+            parse_measures(stdout, "", ["y_rise_light", "y_rise_heavy", "hand_charge"], "test",
+                           any_sign={"y_rise_heavy"})
+
 # Deck writer
 
 def test_complementary_ramps_switch_together():

@@ -10,8 +10,9 @@ RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
 FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.IGNORECASE | re.MULTILINE)
 
 
-def parse_measures(stdout, stderr, expected, source):
-    """Every expected measurement of one run. A name ending in _charge may be negative, and any other is a time."""
+def parse_measures(stdout, stderr, expected, source, any_sign=()):
+    """Every expected measurement of one run. A name ending in _charge or listed in any_sign may be
+    negative, and any other is a time."""
     failed = FAILED.findall(stdout + "\n" + stderr)
     if failed:
         raise SpiceError(f"{source}: measurement failed: {', '.join(failed)}")
@@ -52,6 +53,6 @@ def parse_measures(stdout, stderr, expected, source):
 
     # Reject a time that is not positive
     for name, value in values.items():
-        if not name.endswith("_charge") and value <= 0:
+        if not name.endswith("_charge") and name not in any_sign and value <= 0:
             raise SpiceError(f"{source}: measurement {name} is not a positive time: {value:g}")
     return values
