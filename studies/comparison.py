@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BASELINE = ROOT / "build" / "flow" / "baseline"
 CELLS = ROOT / "build" / "compare" / "cells.json"
 OUT = ROOT / "build" / "doc" / "comparison.md"
-INSTALLED = ROOT / "doc" / "comparison.md"
 
 # Kit corners of the baseline, by report name
 CORNERS = {
@@ -23,6 +22,9 @@ CORNERS = {
 AREA_KEYS = ["cells", "fill_cells", "cell_area_um2", "core_area_um2"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# Reports
 
 
 class ReportError(Exception):

@@ -241,3 +241,40 @@ def test_driver_refuses_a_wrong_design(project, arguments):
     result = run_flow(tree, environment, *arguments)
     assert result.returncode == 1
     assert result.stderr.startswith("flow: ")
+
+
+# Baseline measurements
+
+
+def test_measurement_fails_without_the_routed_baseline(tmp_path):
+    print("measuring the baseline before its flow has run")
+    (tmp_path / "flow" / "baseline").mkdir(parents=True)
+    for name in ["measure.sh", "area.tcl", "timing.tcl", "constraint.sdc"]:
+        shutil.copy(FLOW / "baseline" / name, tmp_path / "flow" / "baseline" / name)
+    result = subprocess.run([str(tmp_path / "flow" / "baseline" / "measure.sh")], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 1
+    assert result.stderr == ("measure: no build/flow/baseline/results/ihp-sg13g2/baseline/base/6_final.odb; "
+                             "run flow/run.sh baseline first\n")
+
+
+def test_measurement_fails_without_the_kit_liberty(tmp_path):
+    print("measuring the baseline with PDK_ROOT naming no kit")
+    (tmp_path / "flow" / "baseline").mkdir(parents=True)
+    for name in ["measure.sh", "area.tcl", "timing.tcl", "constraint.sdc"]:
+        shutil.copy(FLOW / "baseline" / name, tmp_path / "flow" / "baseline" / name)
+    results = tmp_path / "build" / "flow" / "baseline" / "results" / "ihp-sg13g2" / "baseline" / "base"
+    results.mkdir(parents=True)
+    for name in ["6_final.odb", "6_final.v", "6_final.spef"]:
+        (results / name).write_text("stand-in\n")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in ["openroad", "sta"]:
+        (tools / tool).write_text("#!/bin/sh\nexit 0\n")
+        (tools / tool).chmod(0o755)
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), PATH=f"{tools}:{os.environ['PATH']}")
+    result = subprocess.run([str(tmp_path / "flow" / "baseline" / "measure.sh")], capture_output=True, text=True,
+                            env=environment, timeout=60)
+    assert result.returncode == 1
+    liberty = tmp_path / "nokit" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert result.stderr == f"measure: the kit has no Liberty {liberty}\n"
