@@ -119,7 +119,7 @@ The core of both designs starts on that grid, 24 um inside the die, and measures
 
 The flow places and routes with the platform's copy of the kit's files, which is revision 0.1.3 of sg13g2_stdcell, and the baseline is timed and its power computed with the kit's own Liberty under `PDK_ROOT`, revision 0.1.4. The virtual clock of the baseline is 2.5 ns. One run of the same flow with a 2.0 ns clock, which CI does not repeat, gave the same critical path of 2.40 ns at the typical corner with 18% more cell area.
 
-In `make ci` on a clean clone with two cores, `make block` took 34 s and `make baseline` 220 s, of which the baseline's flow took 119 s and its ngspice run 93 s, within the plan's 10 minutes for both. Each CI run prints its own times in the stages `block` and `baseline`. Each step prints its progress, and `flow/run.sh` prints the time of each stage of the flow. A missing flow or tool, a missing view, a failed stage or a stage that leaves no result stops the target with a message naming it. Two runs of the baseline's flow, with 2 and with 4 threads, gave databases with the same checksums at every stage, so the page should not depend on the core count. CI does not repeat that comparison. `write_verilog` leaves ks_tapfill_1 out of `6_final.v`, because it has no signal pins, but it is placed in the database and the GDS.
+In two runs of `make ci` on a clean clone with two cores, `make block` took 34 s and 38 s and `make baseline` 220 s and 271 s, within the plan's 10 minutes for both. In the first of them the baseline's flow took 119 s and its ngspice run 93 s. Each CI run prints its own times in the stages `block` and `baseline`. Each step prints its progress, and `flow/run.sh` prints the time of each stage of the flow. A missing flow or tool, a missing view, a failed stage or a stage that leaves no result stops the target with a message naming it. Two runs of the baseline's flow, with 2 and with 4 threads, gave databases with the same checksums at every stage, so the page should not depend on the core count. CI does not repeat that comparison. `write_verilog` leaves ks_tapfill_1 out of `6_final.v`, because it has no signal pins, but it is placed in the database and the GDS.
 
 ## Commands
 
