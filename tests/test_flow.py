@@ -26,8 +26,10 @@ FINAL = ["6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"]
 
 
 def settings(design):
-    """The exported variables of a design's config.mk, joined over continuation lines."""
-    text = (FLOW / design / "config.mk").read_text().replace("\\\n", " ")
+    """The exported variables of a design's config.mk and the shared common.mk, joined over continuation lines."""
+    config = (FLOW / design / "config.mk").read_text()
+    assert "include $(KNIT_ROOT)/flow/common.mk" in config
+    text = ((FLOW / "common.mk").read_text() + config).replace("\\\n", " ")
     found = {}
     for line in text.splitlines():
         match = re.match(r"export (\w+) *:?= *(.*)", line)
@@ -142,6 +144,7 @@ def project(tmp_path):
     shutil.copy(FLOW / "run.sh", tree / "flow" / "run.sh")
     for name in ["config.mk", "ks_block.v", "constraint.sdc"]:
         shutil.copy(FLOW / "block" / name, tree / "flow" / "block" / name)
+    shutil.copy(FLOW / "common.mk", tree / "flow" / "common.mk")
     found = settings("block")
     for name in found["ADDITIONAL_LEFS"] + found["ADDITIONAL_LIBS"] + found["ADDITIONAL_GDS"]:
         path = tree / name.replace("$(KNIT_ROOT)/", "")
