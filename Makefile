@@ -40,11 +40,14 @@ extracted: cells-timed
 signoff-primitives: primitives
 	signoff run signoff/primitives.toml
 
-# Place and route the block of row cells for signoff's routed check
+# Place and route the block of row cells for signoff's routed check, then simulate its netlist
 block: cells-timed
 	@start=$$(date +%s); \
-	flow/run.sh block; \
-	echo "block: took $$(( $$(date +%s) - start )) s"
+	flow/run.sh block && \
+	$(BIN)/python flow/block/check_netlist.py; \
+	status=$$?; \
+	echo "block: took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # Take the kit-cell multiplier through the same flow, measure it and the cells, and write the comparison under build/
 baseline: cells-timed

@@ -271,9 +271,9 @@ These came up while ``knit-slice char`` was written and ks_xor2_1 was taken thro
      - covered by
    * - C1
      - serious
-     - signoff compares each output's rise plus fall energy with the energy that the whole cell draws, so the internal energy of a dual-rail cell, split between its two rails, is half of what the check expects and fails it. Put whole on each rail, it passes, but a power tool that adds both rails counts the cell twice.
-     - No fix. Each rail carries the whole cell's energy, as signoff defines it, and the README and every datasheet say that a power tool adding both rails counts it twice.
-     - signoff's ``arcs`` energy items for ks_xor2_1 at every corner
+     - Each rail of a dual-rail output carried the whole cell's internal energy, because signoff was taken to compare each output's rise plus fall energy with the whole cell's. A power tool that adds both rails counted the cell twice.
+     - Each output now carries its share of each edge's energy, and signoff's arcs check accepts the share, since it also compares with the energy divided among the outputs that switch. See L6.
+     - signoff's ``arcs`` energy items for ks_xor2_1 at every corner; ``tests/test_power_check.py``
    * - C2
      - minor
      - A pass output's load is charged mostly through its pass input, so the supply's energy less the rising load's CV2 is negative at heavy loads (about -25 fJ per cycle at 40 fF, typical).
@@ -297,8 +297,8 @@ These came up while ``knit-slice char`` was written and ks_xor2_1 was taken thro
    * - C6
      - serious
      - Liberty gives each dual-rail cell arcs from the true rail of each input pair only, because its functions name only true rails and signoff's liberty check holds every arc to the function. OpenSTA therefore times no path through a complement rail, and a late complement rail would pass.
-     - Still open and listed. The tiler and the routed block must hold both rails of each pair to the same arrival, or the Liberty must carry the complement rails' arcs in a form that signoff accepts.
-     - pending ``plan:char:complement_rails``
+     - Fixed. The functions name both rails of each pair, and every rail has its own arcs. See L3.
+     - signoff's ``liberty`` and ``arcs`` checks of the A_N and B_N arcs at every corner; ``tests/test_arcs.py``
 
 Findings while routing the block and building the baseline
 ----------------------------------------------------------
@@ -339,3 +339,93 @@ These came up while ``make block`` and ``make baseline`` were written and their 
      - The staged install put the Python handlers back before it opened the signal mask. A SIGHUP that a numpy thread took in that moment ran the restored handler, whose exception then tried to end the process by its own signal while the mask still held it, so the build exited with status 1 and a traceback instead of by SIGHUP. ``tests/test_install.py`` failed on this about once in 25 runs.
      - The mask is opened first, and every handler goes back even when one put back earlier runs and raises.
      - ``tests/test_install.py::test_held_signals_opens_the_mask_before_a_restored_handler_runs``, which fails on the old order
+
+Findings of the Liberty review
+------------------------------
+
+The committed Liberty of ks_xor2_1 passed signoff, but a library user met seven problems with it, measured on main 2b46e1e. Each has a test that fails on that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - L1
+     - serious
+     - Y = ``A ^ B`` and Y_N = ``!(A ^ B)`` are symmetric in A and B, so ``repair_timing`` with the swap move moved net b_true to A and a_true to B while A_N and B_N kept their nets. The instance then had illegal rail pairs, and LVS could not see it, because the swapped netlist is the source. The obvious rewrite ``(A & B_N) | (A_N & B)`` and the guarded form ``(A ^ B) & (A ^ A_N) & (B ^ B_N)`` still leave A interchangeable with B_N.
+     - Each function reads every input as its true rail high and its complement low, Y = ``(A & !A_N) ^ (B & !B_N)``, under which no two pins trade places. The characteriser refuses a function under which a rail of a pair trades places with another pin. The block's flow sets ``SKIP_PIN_SWAP``, and its routed netlist runs in Icarus with a check of every instance's legal expression.
+     - ``tests/test_pin_swap.py`` (``rsz::report_swappable_pins`` with two kit cells as controls, and the swap probe with a kit XOR2 that must swap); ``tests/test_arcs.py``; ``flow/block/check_netlist.py`` in ``make block`` with ``tests/test_check_netlist.py``
+   * - L2
+     - serious
+     - No pin had a max_transition, max_capacitance or min_capacitance, and the library gave no defaults. ks_xor2_1's own rise_transition reached 0.94 ns at typical and 1.30 ns at the slow corner and -40 C against a slew axis that ended at 0.5 ns, so a ks cell driving a ks cell sent OpenSTA past the end of the table.
+     - Every input has a max_transition by pin kind, every output a max_capacitance and a min_capacitance, and the library the tightest of each as its default. The slew axis runs to 1.0 ns. The characteriser follows a chain from a driven output through the template's pass depth of stages at their max_capacitance and stops when it leaves a table or a limit.
+     - ``tests/test_limits.py`` on the committed Liberty at every corner, with cases just past each limit; ``tests/test_char_settings.py``
+   * - L3
+     - serious
+     - Complement rails were untimed (C6). In a chain of extracted ks_xor2_1 with B = 1 the signal travels through A_N, but OpenSTA timed the true rail through an inverting arc that the signal never takes, off by 0.72 to 1.37 times at depth 2.
+     - Every rail of a pair has arcs, each timed from its own edge of the same input change, and a complement arc's ``when`` leaves out the whole pair.
+     - ``tests/test_arcs.py``; ``tests/test_liberty.py::test_committed_complement_arcs_have_the_true_arcs_when_strings``; signoff's ``arcs`` items of every A_N and B_N group
+   * - L4
+     - serious
+     - Side states were screened at the middle of the table and only the slowest there was tabled. On the kit's own sg13g2_xor2_1 the state not tabled is slower at 23 to 24 of 49 rise points, up to 1.41 times, and at 8 to 9 fall points, up to 2.07 times.
+     - Each side state is screened at the four corners and the centre of the table. Each state within 5% of the slowest at one of those points gets its own tables under ``when`` and ``sdf_cond``, and the default group holds the slowest of them at every point.
+     - ``tests/test_characteriser.py`` (picks with unequal values in both orders and a state just past 5%); ``tests/test_char_measure.py::test_each_side_state_table_matches_its_own_state``; signoff's ``arcs`` check, which holds each ``when`` group to its own state
+   * - L5
+     - serious
+     - Inputs were driven by a straight ramp while the kit's tables come from a driver-shaped edge. On the extracted sg13g2_inv_1 and sg13g2_nand2_1 the project's characteriser gave delays 3% to 5% low at the median and down to 13% low, and slews down to 19% low.
+     - Each input is driven by the falling edge of a kit sg13g2_inv_1 in a chain of inv_1 stages, turned over and scaled to the table's slew. The edge is stated once in the characterisation settings, written into each Liberty file as its ``normalized_driver_waveform`` and named on every input pin, where signoff's arcs check reads it. In one run of the test the characteriser then gave the kit's delays and slews within 0.4% at the median.
+     - ``tests/test_kit_reference.py``; ``tests/test_char_settings.py``
+   * - L6
+     - serious
+     - Each rail of a pair carried the whole cell's internal energy, so OpenSTA's ``report_power`` of one ks_xor2_1 counted it twice.
+     - Each output carries its share of each edge's energy, and one internal power group per rail holds it without ``when``, because OpenSTA weighs every group of an output alike and unequal counts of groups would skew it.
+     - ``studies/power_check.py`` and ``tests/test_power_check.py``, OpenSTA with every pin annotated from an Icarus VCD against ngspice
+   * - L7
+     - minor
+     - ``knit-slice char ks_xor2_1`` rewrote all three Liberty files without ks_tapfill_1, with no word.
+     - A named-cell run keeps every other cell's group from the file it rewrites, and stops when those tables are missing or were taken with other axes or another edge.
+     - ``tests/test_characteriser.py::test_named_cell_run_keeps_every_other_cells_tables``; ``tests/test_liberty.py`` kept-cell cases
+
+Review of the Liberty repairs
+-----------------------------
+
+One review read the changed Characterisation section of the plan and the repair issues against signoff's rules and the two-core budget, and checked three points in OpenROAD and OpenSTA with Liberty edited in memory.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - V1
+     - serious
+     - Tabling every side state at 5 by 5 by 3 points would cost 1,200 copies for ks_xor2_1, 5,400 for ks_fa_1 and 43,200 for a compressor.
+     - States are screened at five points and only those within 5% of the slowest are tabled. One copy serves every output and both rails that an input change moves, so ks_xor2_1 needs 52 screening and 200 table copies per corner. The other-rail index is not in the tables yet, and the characterisation of the whole planned library is estimated at 24 to 62 minutes on two cores from the measured cost a copy, over the plan's 12.
+     - the ``char-timed`` stage of every CI run; pending ``plan:char:other_rail_load``, ``plan:char:budget``
+   * - V2
+     - serious
+     - A pass arc's output slew always exceeds its input slew, so no single table closes on itself.
+     - The limits close over a chain instead, from a driven output through the pass depth of pass stages at their max_capacitance, and the pass inputs' max_transition is set with the pass depth. See L2.
+     - ``tests/test_limits.py``; the chain check of every ``knit-slice char`` run
+   * - V3
+     - serious
+     - The rewrite ``(A & B_N) | (A_N & B)`` still lets the resizer swap A with B_N, and a probe of one swap passes whenever the resizer gains nothing from swapping.
+     - See L1. The probe holds a kit XOR2 beside ks_xor2_1 that the resizer must swap, so it cannot pass for want of a gain.
+     - ``tests/test_pin_swap.py``
+   * - V4
+     - serious
+     - With default activity, OpenSTA's ``report_power`` of one ks_xor2_1 depends on the function form, because it propagates activity as if A and A_N were independent.
+     - The power comparison annotates every pin, outputs included, from an Icarus VCD and holds the count of annotated pins, after the function form of L1 was fixed.
+     - ``tests/test_power_check.py``
+   * - V5
+     - serious
+     - ``arcs.condition(values, exclude="A_N")`` left out A_N only, so an A_N arc got ``when : "A&!B&B_N"``, which no legal event meets.
+     - A complement arc's ``when`` leaves out the whole pair. See L3.
+     - ``tests/test_arcs.py::test_complement_case_leaves_out_its_whole_pair``; ``tests/test_characteriser.py::test_complement_arc_takes_the_true_arcs_side_states``

@@ -388,6 +388,8 @@ def read_instance(reader, buses, declared, path):
     reader.take(value="(")
     pins = {}
     while reader.peek()[1] != ")":
+        if reader.peek()[0] == "end":
+            raise EnergyError(f"{path}: the file ends inside instance {name}")
         if reader.peek()[1] != ".":
             raise EnergyError(f"{path}:{reader.peek()[2]}: instance {name} has a positional connection")
         reader.take(value=".")

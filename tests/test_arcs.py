@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from knit_slice.characterise.arcs import ArcError, cell_logic, condition
+from knit_slice.characterise.expression import Expression, interchangeable
 from knit_slice.characterise.characteriser import legal_expressions
 from knit_slice.layout import cell as cell_description
 
@@ -38,10 +39,11 @@ def test_xor2_has_four_legal_states():
     assert logic.states == states((0, 1, 0, 1), (0, 1, 1, 0), (1, 0, 0, 1), (1, 0, 1, 0))
 
 
-def test_xor2_has_four_non_unate_arcs_with_two_cases_per_edge():
-    print("listing the arcs of ks_xor2_1 and the side states of each output edge")
+def test_xor2_has_eight_non_unate_arcs_with_two_cases_per_edge():
+    print("listing the arcs of ks_xor2_1, from both rails of each pair, and the side states of each output edge")
     logic = cell_logic(xor2(), legal_expressions(ROOT)["ks_xor2_1"])
-    assert [(arc.pin, arc.output) for arc in logic.arcs] == [("A", "Y"), ("A", "Y_N"), ("B", "Y"), ("B", "Y_N")]
+    assert [(arc.pin, arc.output) for arc in logic.arcs] == [
+        ("A", "Y"), ("A", "Y_N"), ("A_N", "Y"), ("A_N", "Y_N"), ("B", "Y"), ("B", "Y_N"), ("B_N", "Y"), ("B_N", "Y_N")]
     for arc in logic.arcs:
         assert arc.sense == "non_unate"
         assert sorted(arc.cases) == ["fall", "rise"]
@@ -50,6 +52,30 @@ def test_xor2_has_four_non_unate_arcs_with_two_cases_per_edge():
             assert {case.input_edge for case in arc.cases[edge]} == {"rise", "fall"}
             for case in arc.cases[edge]:
                 assert (case.pin, case.output, case.output_edge) == (arc.pin, arc.output, edge)
+                assert case.driven == arc.pin.removesuffix("_N")
+
+
+def test_complement_case_is_the_true_rails_event_with_the_other_input_edge():
+    print("checking that A_N to Y shares A to Y's input changes, with its own rail's edge")
+    logic = cell_logic(xor2(), legal_expressions(ROOT)["ks_xor2_1"])
+    true = next(arc for arc in logic.arcs if (arc.pin, arc.output) == ("A", "Y"))
+    complement = next(arc for arc in logic.arcs if (arc.pin, arc.output) == ("A_N", "Y"))
+    for edge in ("rise", "fall"):
+        for first, second in zip(true.cases[edge], complement.cases[edge]):
+            assert first.event == second.event
+            assert first.input_edge != second.input_edge
+            assert first.when == second.when
+
+
+def test_side_states_hold_one_case_per_output_edge():
+    print("grouping the cases of B to Y by side state")
+    logic = cell_logic(xor2(), legal_expressions(ROOT)["ks_xor2_1"])
+    arc = next(arc for arc in logic.arcs if (arc.pin, arc.output) == ("B", "Y"))
+    sides = arc.sides
+    assert list(sides) == ["!A&A_N", "A&!A_N"]
+    assert [side.sense for side in sides.values()] == ["positive_unate", "negative_unate"]
+    assert [side.sdf_cond for side in sides.values()] == ["A == 1'b0 && A_N == 1'b1", "A == 1'b1 && A_N == 1'b0"]
+    assert all(sorted(side.cases) == ["fall", "rise"] for side in sides.values())
 
 
 def test_xor2_b_to_y_fall_cases():
@@ -64,12 +90,56 @@ def test_xor2_b_to_y_fall_cases():
         assert logic.functions["Y"](case.values) == 1
 
 
-def test_condition_leaves_out_a_pin_and_its_partner():
-    print("writing when strings for a state with and without its switched pin")
+def test_condition_leaves_out_the_pins_named():
+    print("writing when strings for a state with and without a switched pair")
     values = {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
     assert condition(values) == "A&!A_N&!B&B_N"
-    assert condition(values, exclude="A") == "!B&B_N"
-    assert condition(values, exclude="B_N") == "A&!A_N&!B"
+    assert condition(values, exclude=("A", "A_N")) == "!B&B_N"
+    assert condition(values, exclude=("B", "B_N")) == "A&!A_N"
+
+
+def test_complement_case_leaves_out_its_whole_pair():
+    print("writing the when string of a case timed from A_N, which must leave out A as well")
+    logic = cell_logic(xor2(), legal_expressions(ROOT)["ks_xor2_1"])
+    arc = next(arc for arc in logic.arcs if (arc.pin, arc.output) == ("A_N", "Y"))
+    assert sorted(case.when for case in arc.cases["rise"]) == ["!B&B_N", "B&!B_N"]
+
+
+# Interchangeable pins
+
+@pytest.mark.parametrize("functions, pair", [
+    ({"Y": "A ^ B", "Y_N": "!(A ^ B)"}, "A and B"),
+    ({"Y": "(A & B_N) | (A_N & B)", "Y_N": "(A & B) | (A_N & B_N)"}, "A and B_N"),
+    ({"Y": "(A ^ B) & (A ^ A_N) & (B ^ B_N)", "Y_N": "!(A ^ B) & (A ^ A_N) & (B ^ B_N)"}, "A and B_N"),
+], ids=["plain", "sum_of_products", "xor_guard"])
+def test_function_with_interchangeable_rails_fails(functions, pair):
+    print(f"reading ks_xor2_1 with functions {functions}, under which {pair} trade places")
+    spec = dataclasses.replace(xor2(), functions=functions)
+    with pytest.raises(ArcError, match=f"cell.toml: the function of Y is unchanged when {pair} trade places, "
+                                       f"so OpenROAD's resizer may swap their nets$"):
+        cell_logic(spec, legal_expressions(ROOT)["ks_xor2_1"])
+
+
+def test_committed_functions_have_no_interchangeable_pins():
+    print("checking that no two pins of ks_xor2_1 trade places under either committed function")
+    logic = cell_logic(xor2(), legal_expressions(ROOT)["ks_xor2_1"])
+    for output, expression in logic.functions.items():
+        assert interchangeable(expression, logic.inputs) == []
+        for state in logic.states:
+            assert expression(state) == (state["A"] ^ state["B"] ^ (output == "Y_N"))
+
+
+def test_interchangeable_single_rail_pins_are_allowed():
+    print("reading ks_gate2_1, whose single-rail X and X2 may trade places under Y = X & X2")
+    logic = cell_logic(gate2(functions={"Y": "X & X2"}))
+    assert interchangeable(logic.functions["Y"], logic.inputs) == [("X", "X2")]
+
+
+def test_interchangeable_finds_each_pair_in_either_order():
+    print("finding the interchangeable pairs of A & B | C and of C | B & A")
+    for text in ("A & B | C", "C | B & A"):
+        assert interchangeable(Expression(text), ["A", "B", "C"]) == [("A", "B")]
+        assert interchangeable(Expression(text), ["C", "B", "A"]) == [("B", "A")]
 
 
 # Legal expression

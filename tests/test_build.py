@@ -153,8 +153,8 @@ def test_verilog_that_disagrees_with_the_schematic_fails(tmp_path, replace, prob
 
 def test_pin_kind_that_disagrees_with_the_schematic_fails(tmp_path):
     print("building ks_xor2_1 whose cell.toml calls the pass outputs Y and Y_N gate inputs")
-    outputs = ('Y = "pass output"\nY_N = "pass output"\n\n# Liberty functions of the outputs\n'
-               '[functions]\nY = "A ^ B"\nY_N = "!(A ^ B)"\n')
+    source = (ROOT / "cells" / "ks_xor2_1" / "cell.toml").read_text()
+    outputs = source[source.index('Y = "pass output"'):]
     message, folder = refused(tmp_path, replace=("cell.toml", outputs, 'Y = "gate input"\nY_N = "gate input"\n'))
     assert message == (f"{folder / 'cell.toml'}: pin Y is a gate input, but {folder / 'ks_xor2_1.cdl'} "
                        "gives it direction O")

@@ -70,20 +70,20 @@ def run_ngspice(folder, text, kit):
     return process.stdout
 
 
-def straight(start, ramp, initial, final, times):
-    """A PWL source that moves from its initial to its final level at start and back at each later time, in ramp ns."""
-    points = [(0.0, initial), (start, initial), (start + ramp, final)]
-    level = final
-    for time in times:
-        other = initial if level == final else final
-        points += [(time, level), (time + ramp, other)]
-        level = other
+def shaped(start, slew, initial, final, times):
+    """A PWL source that moves from its initial to its final level at start and back at each later time, each
+    edge the settings' waveform at this slew."""
+    edge = settings_file.read().edge(slew)
+    points, level, other = [(0.0, initial)], initial, final
+    for time in [start, *times]:
+        points += [(time + offset, level + (other - level) * share) for offset, share in edge]
+        level, other = other, level
     return "pwl(" + " ".join(f"{t:.9g}n {v:.9g}" for t, v in points) + ")"
 
 
 def transient_deck(ports, corner, kit, a, slew, load):
-    """One copy of the extracted cell with A held at a and both B rails switched twice by straight ramps."""
-    vdd, ramp = corner.vdd, slew / 0.6
+    """One copy of the extracted cell with A held at a and both B rails switched twice by the settings' edge."""
+    vdd = corner.vdd
     b = 1 - a
     nets = {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "Y": "y", "Y_N": "y_n", "VDD": "vdd", "VSS": "0"}
     assert sorted(ports) == sorted(nets), f"{EXTRACTED}: ports {ports}"
@@ -95,8 +95,8 @@ def transient_deck(ports, corner, kit, a, slew, load):
         f"vdd vdd 0 {vdd:g}",
         f"va a 0 dc {a * vdd:g}",
         f"van a_n 0 dc {(1 - a) * vdd:g}",
-        f"vb b 0 {straight(FIRST_EDGE, ramp, b * vdd, (1 - b) * vdd, [SECOND_EDGE])}",
-        f"vbn b_n 0 {straight(FIRST_EDGE, ramp, (1 - b) * vdd, b * vdd, [SECOND_EDGE])}",
+        f"vb b 0 {shaped(FIRST_EDGE, slew, b * vdd, (1 - b) * vdd, [SECOND_EDGE])}",
+        f"vbn b_n 0 {shaped(FIRST_EDGE, slew, (1 - b) * vdd, b * vdd, [SECOND_EDGE])}",
         f"x1 {' '.join(nets[port] for port in ports)} {CELL}",
         f"cy y 0 {load:g}p",
         f"cyn y_n 0 {load:g}p",
@@ -144,13 +144,16 @@ def edges(folder, vdd):
     return found
 
 
-def liberty_point(key, slew, load):
-    """One point of the committed typical B to Y table, read without the characteriser's own reader."""
+def liberty_point(key, slew, load, when=None):
+    """One point of a committed typical B to Y table, the default arc or the one under when, read without the
+    characteriser's own reader."""
     parsed = parse_liberty(TYPICAL_LIB.read_text())
     cell = [item for item in parsed.get_groups("cell") if str(item.args[0]) == CELL][0]
     pin = [item for item in cell.get_groups("pin") if str(item.args[0]) == "Y"][0]
-    timing = [item for item in pin.get_groups("timing") if str(item.get("related_pin")).strip('"') == "B"][0]
-    table = timing.get_groups(key)[0]
+    timings = [item for item in pin.get_groups("timing") if str(item.get("related_pin")).strip('"') == "B"
+               and (str(item.get("when")).strip('"') if item.get("when") is not None else None) == when]
+    assert len(timings) == 1, f"{TYPICAL_LIB}: {len(timings)} B to Y timing groups under when {when}"
+    table = timings[0].get_groups(key)[0]
     template = [item for item in parsed.get_groups("lu_table_template") if str(item.args[0]) == str(table.args[0])][0]
     rows = [[float(word) for word in str(row).strip('"').split(",")] for row in table.get("values")]
     slews = [float(word) for word in str(template.get("index_1")[0]).strip('"').split(",")]
@@ -164,7 +167,7 @@ def measured(tmp_path_factory):
         pytest.fail(f"{EXTRACTED} is missing; `signoff extract signoff/knit_slice.toml` writes it from the built cells")
     corner, kit, found = typical_corner(), kit_files(), settings_file.read()
     ports, devices, capacitors = subcircuit(EXTRACTED)
-    screen = found.screen_point("pass output")
+    screen = found.screen_points("pass output")[-1][2:]
     table = (found.slews[0], found.loads["pass output"][-1])
     run_dir = tmp_path_factory.mktemp("char_measure")
 
@@ -176,8 +179,8 @@ def measured(tmp_path_factory):
             run_ngspice(folder, transient_deck(ports, corner, kit, a, slew, load), kit)
             results[(label, a)] = edges(folder, corner.vdd)
 
-    # Take the slower side state of each edge at the screening point, as the characteriser does
-    chosen = {edge: max((0, 1), key=lambda a: results[("screen", a)][edge][0]) for edge in ("fall", "rise")}
+    # Take the slower side state of each edge at the table point, which the default arc holds
+    chosen = {edge: max((0, 1), key=lambda a: results[("table", a)][edge][0]) for edge in ("fall", "rise")}
     return {"corner": corner, "kit": kit, "table": table, "results": results, "chosen": chosen,
             "devices": devices, "capacitors": capacitors, "run_dir": run_dir}
 
@@ -196,6 +199,18 @@ def test_fall_delay_and_slew_match_a_one_copy_deck(measured):
           f"{other[0] * 1e3:.2f} ps and {other[1] * 1e3:.2f} ps")
     assert liberty_delay == pytest.approx(delay, rel=TOLERANCE, abs=0)
     assert liberty_slew == pytest.approx(transition, rel=TOLERANCE, abs=0)
+
+
+@pytest.mark.ngspice
+def test_each_side_state_table_matches_its_own_state(measured):
+    print("comparing the B to Y fall under each side state's when with that state's one-copy deck")
+    slew, load = measured["table"]
+    for a, when in ((0, "!A&A_N"), (1, "A&!A_N")):
+        delay, transition = measured["results"][("table", a)]["fall"]
+        stated = liberty_point("cell_fall", slew, load, when)
+        print(f"when {when}: Liberty {stated * 1e3:.2f} ps, deck {delay * 1e3:.2f} ps")
+        assert stated == pytest.approx(delay, rel=TOLERANCE, abs=0)
+        assert liberty_point("fall_transition", slew, load, when) == pytest.approx(transition, rel=TOLERANCE, abs=0)
 
 
 @pytest.mark.ngspice
@@ -242,13 +257,13 @@ def test_fall_delay_lies_in_a_band_around_a_hand_estimate(tmp_path, measured):
     # Treat every net but Y as AC ground, so each extracted capacitor on Y counts whole
     own = sum(farads for first, second, farads in measured["capacitors"] if "Y" in (first, second))
     total = load * 1e-12 + own
-    estimate = total * (vdd / 2) / current * 1e9 + (slew / 0.6) / 2
+    estimate = total * (vdd / 2) / current * 1e9 + settings_file.read().ramp(slew) / 2
     liberty_delay = liberty_point("cell_fall", slew, load)
     ratio = liberty_delay / estimate
     print(f"estimate {estimate * 1e3:.1f} ps = ({load * 1e3:g} fF load + {own * 1e15:.3f} fF on Y) x {vdd / 2:g} V"
           f" / {current * 1e6:.1f} uA (mean of {float(currents['id_full']) * 1e6:.1f} and "
           f"{float(currents['id_half']) * 1e6:.1f} uA, W {width * 1e6:g} um, L {length * 1e6:g} um) + half of the "
-          f"{slew / 0.6 * 1e3:.1f} ps ramp; Liberty {liberty_delay * 1e3:.1f} ps, ratio {ratio:.3f}, "
+          f"{settings_file.read().ramp(slew) * 1e3:.1f} ps edge; Liberty {liberty_delay * 1e3:.1f} ps, ratio {ratio:.3f}, "
           f"band {BAND[0]} to {BAND[1]}")
     assert BAND[0] <= ratio <= BAND[1]
 

@@ -33,14 +33,14 @@ def key(name):
     return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else json.dumps(name)
 
 
-def dump(data):
-    """TOML text for a settings table of plain values and one level of tables."""
+def dump(data, prefix=()):
+    """TOML text for a settings table of plain values and nested tables."""
     lines = [f"{key(name)} = {literal(value)}" for name, value in data.items() if not isinstance(value, dict)]
     for name, value in data.items():
         if isinstance(value, dict):
-            lines.append(f"[{key(name)}]")
-            lines += [f"{key(inner)} = {literal(item)}" for inner, item in value.items()]
-    return "\n".join(lines) + "\n"
+            lines.append(f"[{'.'.join(key(part) for part in (*prefix, name))}]")
+            lines.append(dump(value, (*prefix, name)).rstrip("\n"))
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 def variant(tmp_path, change):
@@ -98,15 +98,39 @@ def test_committed_settings_read():
     print("reading the committed characterisation settings")
     found = settings.read()
     assert found.path == settings.SETTINGS
-    assert found.slews == (0.01, 0.03, 0.08, 0.2, 0.5)
+    assert found.slews == (0.01, 0.04, 0.12, 0.35, 1.0)
     assert found.loads == {"pass output": (0.001, 0.003, 0.008, 0.02, 0.04),
                            "driven output": (0.001, 0.006, 0.02, 0.06, 0.15)}
     assert (found.reference_slew, found.reference_load) == (0.03, 0.003)
     assert (found.start, found.settle, found.max_step) == (0.05, 3.0, 0.005)
-    assert found.screen_point("pass output") == (0.08, 0.008)
-    assert found.screen_point("driven output") == (0.08, 0.02)
-    assert settings.Settings.ramp(0.03) == pytest.approx(0.05, rel=1e-12)
-    assert found.stop == pytest.approx(0.05 + 0.5 / 0.6 + 3.0, rel=1e-12)
+    assert found.screen_points("pass output") == [(0, 0, 0.01, 0.001), (0, 4, 0.01, 0.04), (4, 0, 1.0, 0.001),
+                                                  (4, 4, 1.0, 0.04), (2, 2, 0.12, 0.008)]
+    assert found.screen_points("driven output")[-1] == (2, 2, 0.12, 0.02)
+    assert found.within == 0.05
+    assert found.max_transition == {"gate input": 1.0, "pass input": 0.6}
+    assert found.max_capacitance == {"pass output": 0.015, "driven output": 0.15}
+    assert found.chain_start_slew == 0.15
+    assert found.min_capacitance("pass output") == 0.001
+    assert found.stop == pytest.approx(0.05 + found.ramp(1.0) + 3.0, rel=1e-12)
+
+
+def test_edge_has_the_slew_between_its_20_and_80_percent_points():
+    print("scaling the settings' waveform to slews of 0.04 ns and 1 ns")
+    found = settings.read()
+    for slew in (0.04, 1.0):
+        edge = found.edge(slew)
+        times = [time for time, _ in edge]
+        shares = [share for _, share in edge]
+        low, high = (settings.interpolate(shares, times, share) for share in (0.2, 0.8))
+        assert high - low == pytest.approx(slew, rel=1e-9)
+        assert edge[0] == (0.0, 0.0) and shares[-1] == 1.0
+        assert found.ramp(slew) == times[-1]
+
+
+def test_straight_edge_lasts_its_slew_over_six_tenths(tmp_path):
+    print("reading a straight waveform and checking its 0% to 100% time")
+    found = settings.read(variant(tmp_path, put(("waveform", "points"), [[-1.0, 0.0], [1.0, 1.0]])))
+    assert found.ramp(0.03) == pytest.approx(0.05, rel=1e-9)
 
 
 def test_dumped_copy_reads_as_the_committed_file(tmp_path):
@@ -151,7 +175,7 @@ def test_axis_that_is_not_a_list_fails(tmp_path, path):
 
 def test_smallest_positive_axis_values_read(tmp_path):
     print("reading a slew axis that starts just above zero")
-    path = variant(tmp_path, put(("slews",), [1e-6, 0.03, 0.08, 0.2, 0.5]))
+    path = variant(tmp_path, put(("slews",), [1e-6, 0.04, 0.12, 0.35, 1.0]))
     assert settings.read(path).slews[0] == 1e-6
 
 
@@ -184,14 +208,14 @@ def test_transient_with_an_extra_or_missing_key_fails(tmp_path):
     fails(tmp_path, drop(("transient", "settle")), "transient holds exactly a start, a settle and a max_step")
 
 
-@pytest.mark.parametrize("path, value", [(("reference", "slew"), 0.6), (("reference", "load"), 0.05)],
+@pytest.mark.parametrize("path, value", [(("reference", "slew"), 1.01), (("reference", "load"), 0.05)],
                          ids=["slew", "load"])
 def test_reference_outside_the_table_fails(tmp_path, path, value):
     print(f"reading {label(path)} = {value}, past the end of its table axis")
     fails(tmp_path, put(path, value), f"{label(path)} {value:g} lies outside the ")
 
 
-@pytest.mark.parametrize("path, value", [(("reference", "slew"), 0.5), (("reference", "slew"), 0.01),
+@pytest.mark.parametrize("path, value", [(("reference", "slew"), 1.0), (("reference", "slew"), 0.01),
                                          (("reference", "load"), 0.001), (("reference", "load"), 0.04)],
                          ids=["slew_last", "slew_first", "load_first", "load_last"])
 def test_reference_on_the_table_edge_reads(tmp_path, path, value):
@@ -201,7 +225,7 @@ def test_reference_on_the_table_edge_reads(tmp_path, path, value):
 
 # Keys and output kinds
 
-@pytest.mark.parametrize("name", ["slews", "loads", "reference", "transient"])
+@pytest.mark.parametrize("name", ["slews", "loads", "reference", "waveform", "side_states", "limits", "transient"])
 def test_missing_key_fails(tmp_path, name):
     print(f"reading settings without {name}")
     fails(tmp_path, drop((name,)), f"no {name}$")
@@ -243,3 +267,53 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("slews = [0.01, 0.03\n")
     with pytest.raises(SettingsError, match=f"^{re.escape(str(path))}: cannot read the characterisation settings"):
         settings.read(path)
+
+
+# Waveform
+
+@pytest.mark.parametrize("points, problem", [
+    ([[0.0, 0.0]], "is not a list of"),
+    ([[0.0, 0.0], [1.0]], "is not a list of"),
+    ([[0.0, 0.0], [1.0, "1"]], "is not a list of"),
+    ([[0.0, 0.0], [0.0, 1.0]], "do not rise in both time and share"),
+    ([[0.0, 0.0], [1.0, 0.5], [2.0, 0.5], [3.0, 1.0]], "do not rise in both time and share"),
+    ([[0.0, 0.1], [1.0, 1.0]], "run from share 0.1 to 1.0, not 0 to 1"),
+    ([[0.0, 0.0], [1.0, 0.9]], "run from share 0.0 to 0.9, not 0 to 1"),
+], ids=["one_point", "short_pair", "text", "equal_times", "flat_share", "late_start", "early_end"])
+def test_bad_waveform_fails(tmp_path, points, problem):
+    print(f"reading the waveform points {points}")
+    fails(tmp_path, put(("waveform", "points"), points), f"waveform.points {re.escape(problem)}")
+
+
+# Side states and limits
+
+@pytest.mark.parametrize("value", [0, 1, 1.5, -0.05, True])
+def test_side_state_share_outside_zero_to_one_fails(tmp_path, value):
+    print(f"reading side_states.within = {value!r}")
+    fails(tmp_path, put(("side_states", "within"), value), "side_states.within is")
+
+
+@pytest.mark.parametrize("path, value, problem", [
+    (("limits", "max_transition", "gate input"), 1.0001, "lies outside the slews"),
+    (("limits", "max_transition", "pass input"), 0.01, "lies outside the slews"),
+    (("limits", "max_capacitance", "pass output"), 0.0401, "lies outside the pass output loads"),
+    (("limits", "max_capacitance", "driven output"), 0.001, "lies outside the driven output loads"),
+    (("limits", "chain_start_slew"), 0.6001, "is above the pass input max_transition"),
+], ids=["gate_past_axis", "pass_on_first_slew", "pass_load_past_axis", "driven_on_first_load", "start_past_pass"])
+def test_limit_just_past_its_bound_fails(tmp_path, path, value, problem):
+    print(f"reading {label(path)} = {value}, just past its bound")
+    fails(tmp_path, put(path, value), f"{re.escape(label(path))} {value:g} {problem}")
+
+
+@pytest.mark.parametrize("path, value", [
+    (("limits", "max_transition", "gate input"), 1.0), (("limits", "max_capacitance", "pass output"), 0.04),
+    (("limits", "chain_start_slew"), 0.6)], ids=["gate_on_axis_end", "pass_load_on_axis_end", "start_on_pass"])
+def test_limit_on_its_bound_reads(tmp_path, path, value):
+    print(f"reading {label(path)} = {value}, on its bound")
+    settings.read(variant(tmp_path, put(path, value)))
+
+
+def test_limits_naming_an_unknown_kind_fail(tmp_path):
+    print("reading max_transition with an entry for a driven output")
+    fails(tmp_path, put(("limits", "max_transition", "driven output"), 0.5),
+          "limits.max_transition gives exactly gate input, pass input")

@@ -4,11 +4,13 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from knit_slice.characterise import characteriser, decks, library, settings as settings_file
 from knit_slice.characterise.arcs import cell_logic
 from knit_slice.characterise.characteriser import (
-    CharacteriseError, Prepared, Timing, check_tables, leakage_power, slowest, static_results,
+    CharacteriseError, Prepared, State, Timing, check_tables, leakage_power, slowest_side, static_results,
+    tabled_sides, within,
 )
 from knit_slice.layout import cell as cell_description
 from knit_slice.spice.corners import Corner
@@ -20,25 +22,77 @@ TYPICAL = Corner("typ_1p20V_27C", "typ_1p20V_27C", "mos_tt", 1.2, 27.0)
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
-# Slowest case
+# Side states
 
-def test_slowest_picks_the_greater_delay_in_either_order():
-    print("picking the slowest of two unequal cases, given in both orders")
-    assert slowest([("first", 1.0e-11), ("second", 2.0e-11)]) == "second"
-    assert slowest([("second", 2.0e-11), ("first", 1.0e-11)]) == "second"
-    assert slowest([("a", 3.0e-11), ("b", 5.0e-11), ("c", 4.0e-11)]) == "b"
+def xor2_arc(pin, output):
+    return next(arc for arc in xor2().logic.arcs if (arc.pin, arc.output) == (pin, output))
 
 
-def test_slowest_keeps_the_first_of_equals():
-    print("picking the slowest of two equal cases")
-    assert slowest([("first", 2.0e-11), ("second", 2.0e-11)]) == "first"
-    assert slowest([("second", 2.0e-11), ("first", 2.0e-11)]) == "second"
+def screened(arc, rise, fall):
+    """Delays at five screened points for each side state, rise and fall given in the arc's case order."""
+    return {**dict(zip(arc.cases["rise"], rise)), **dict(zip(arc.cases["fall"], fall))}
 
 
-def test_slowest_of_nothing_fails():
-    print("picking the slowest of no cases")
-    with pytest.raises(CharacteriseError, match="^no case was screened$"):
-        slowest([])
+def test_within_is_five_percent_of_the_slowest():
+    print("checking delays just inside and just past 5% below the slowest")
+    assert within(95.0, 100.0, 0.05)
+    assert within(100.0, 100.0, 0.05)
+    assert not within(94.9, 100.0, 0.05)
+
+
+def test_a_state_slower_at_one_corner_is_tabled_in_either_order():
+    print("screening two side states of B to Y, each slowest at a different screened point, in both orders")
+    arc = xor2_arc("B", "Y")
+    whens = list(arc.sides)
+    slow_first = [[10, 10, 10, 10, 10], [9, 9, 11, 9, 9]]
+    for rise in (slow_first, slow_first[::-1]):
+        fall = [[5, 5, 5, 5, 5], [1, 1, 1, 1, 1]]
+        assert tabled_sides(arc, screened(arc, rise, fall), 0.05) == whens
+
+
+def test_a_state_more_than_five_percent_faster_everywhere_is_not_tabled():
+    print("screening a side state 6% faster than the other at every point and edge, in both orders")
+    arc = xor2_arc("B", "Y")
+    whens = list(arc.sides)
+    fast, slow = [94] * 5, [100] * 5
+    rise_by_when = {case.when: case for case in arc.cases["rise"]}
+    fall_by_when = {case.when: case for case in arc.cases["fall"]}
+    for slowest, fastest in ((whens[0], whens[1]), (whens[1], whens[0])):
+        delays = {rise_by_when[slowest]: slow, rise_by_when[fastest]: fast,
+                  fall_by_when[slowest]: slow, fall_by_when[fastest]: fast}
+        assert tabled_sides(arc, delays, 0.05) == [slowest]
+        delays[fall_by_when[fastest]] = [95] * 5
+        assert tabled_sides(arc, delays, 0.05) == [when for when in whens if when in (slowest, fastest)]
+
+
+def test_unequal_screening_fails():
+    print("screening one case at fewer points than the other")
+    arc = xor2_arc("B", "Y")
+    delays = screened(arc, [[1] * 5, [1] * 4], [[1] * 5, [1] * 5])
+    with pytest.raises(CharacteriseError, match="^B to Y: the rise cases were not screened at the same points$"):
+        tabled_sides(arc, delays, 0.05)
+
+
+def test_slowest_side_picks_the_greater_delay_in_either_order():
+    print("picking the slowest side state at one point, given in both orders")
+    delays = {("first", "rise"): [1.0, 3.0], ("second", "rise"): [2.0, 1.0]}
+    assert slowest_side(["first", "second"], 0, "rise", delays) == "second"
+    assert slowest_side(["second", "first"], 0, "rise", delays) == "second"
+    assert slowest_side(["first", "second"], 1, "rise", delays) == "first"
+    assert slowest_side(["second", "first"], 1, "rise", delays) == "first"
+
+
+def test_slowest_side_keeps_the_first_of_equals():
+    print("picking the slowest of two equal side states")
+    delays = {("first", "rise"): [2.0], ("second", "rise"): [2.0]}
+    assert slowest_side(["first", "second"], 0, "rise", delays) == "first"
+    assert slowest_side(["second", "first"], 0, "rise", delays) == "second"
+
+
+def test_slowest_side_of_nothing_fails():
+    print("picking the slowest side state when none has a fall delay")
+    with pytest.raises(CharacteriseError, match="^no side state has a fall delay$"):
+        slowest_side(["first"], 0, "fall", {("first", "rise"): [1.0]})
 
 
 # Extracted netlists
@@ -83,8 +137,8 @@ def test_good_netlist_is_prepared(tmp_path):
     prepared = characteriser.prepare(["ks_xor2_1"], ROOT, ROOT / "cells", tmp_path, lines.append)["ks_xor2_1"]
     assert prepared.netlist.ports == ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
     assert prepared.netlist.path == (tmp_path / "ks_xor2_1.spice").resolve()
-    assert len(prepared.logic.states) == 4 and len(prepared.logic.arcs) == 4
-    assert lines == ["ks_xor2_1: 4 legal states, 4 arcs"]
+    assert len(prepared.logic.states) == 4 and len(prepared.logic.arcs) == 8
+    assert lines == ["ks_xor2_1: 4 legal states, 8 arcs"]
 
 
 
@@ -101,29 +155,49 @@ def xor2():
     return Prepared(spec, logic, None)
 
 
-def test_screen_copies_cover_every_case_state_and_switch():
+def test_screen_copies_cover_every_change_at_five_points_with_leakage_and_charge():
     print("listing the screening copies of ks_xor2_1")
     found = settings_file.read()
     copies = characteriser.screen_copies("ks_xor2_1", xor2(), found)
-    arcs = [item for item in copies if item.output]
+    changes = [item for item in copies if item.outputs]
     leak = [item for item in copies if "_leak_" in item.label]
     cap = [item for item in copies if "_cap_" in item.label]
-    assert (len(arcs), len(leak), len(cap), len(copies)) == (16, 4, 8, 28)
-    assert all((item.slew, item.loads) == (0.08, {"Y": 0.008, "Y_N": 0.008}) for item in arcs)
+    assert (len(changes), len(leak), len(cap), len(copies)) == (40, 4, 8, 52)
+    points = {(item.slew, item.loads["Y"]) for item in changes}
+    assert points == {(0.01, 0.001), (0.01, 0.04), (1.0, 0.001), (1.0, 0.04), (0.12, 0.008)}
+    assert all(item.loads["Y_N"] == item.loads["Y"] for item in changes)
+    assert all(set(item.outputs) == {"Y", "Y_N"} and item.outputs["Y"] != item.outputs["Y_N"] for item in changes)
+    assert {(item.pin, item.rails) for item in changes} == {("A", ("A", "A_N")), ("B", ("B", "B_N"))}
     assert all(item.loads == {"Y": 0.003, "Y_N": 0.003} and item.pin is None for item in leak)
     assert all(item.slew == 0.03 and item.charges in (["A", "A_N"], ["B", "B_N"]) for item in cap)
 
 
-def test_table_copies_hold_the_whole_grid():
-    print("listing the table copies of the slowest B to Y fall case of ks_xor2_1")
+def test_table_copies_hold_the_whole_grid_of_each_change():
+    print("listing the table copies of one input change of ks_xor2_1")
     found = settings_file.read()
     item = xor2()
-    arc = next(arc for arc in item.logic.arcs if (arc.pin, arc.output) == ("B", "Y"))
-    copies = characteriser.table_copies("ks_xor2_1", item, {("B", "Y", "fall"): arc.cases["fall"][1]}, found)
+    case = xor2_arc("B", "Y").cases["fall"][1]
+    copies = characteriser.table_copies("ks_xor2_1", item, [case.event], found)
     assert len(copies) == 25
     assert sorted({(copy.slew, copy.loads["Y"]) for copy in copies}) == sorted(
         (slew, load) for slew in found.slews for load in found.loads["pass output"])
     assert all(copy.loads["Y_N"] == copy.loads["Y"] and copy.edge == "rise" for copy in copies)
+    assert all(copy.outputs == {"Y": "fall", "Y_N": "rise"} for copy in copies)
+
+
+def test_complement_arc_takes_the_true_arcs_side_states():
+    print("checking that each complement rail's arc has the when strings of its true rail's arc")
+    logic = xor2().logic
+    for true, complement in (("A", "A_N"), ("B", "B_N")):
+        for output in ("Y", "Y_N"):
+            first = next(arc for arc in logic.arcs if (arc.pin, arc.output) == (true, output))
+            second = next(arc for arc in logic.arcs if (arc.pin, arc.output) == (complement, output))
+            assert list(first.sides) == list(second.sides)
+            assert [side.sdf_cond for side in first.sides.values()] == [
+                side.sdf_cond for side in second.sides.values()]
+            for when, side in first.sides.items():
+                assert side.sense != second.sides[when].sense
+            assert all(complement not in when and true not in when for when in first.sides)
 
 
 # Leakage and pin capacitance
@@ -151,8 +225,8 @@ def test_static_results_read_leakage_and_capacitance():
     assert all(value == pytest.approx(60.0, rel=1e-9) for _, value in result.leakage)
     assert result.capacitance == pytest.approx({"A": 2e-3, "A_N": 2e-3, "B": 2e-3, "B_N": 2e-3}, rel=1e-9)
     assert [output.pin for output in result.outputs] == ["Y", "Y_N"]
-    assert [(timing.pin, timing.sense) for timing in result.outputs[0].timings] == [("A", "non_unate"),
-                                                                                   ("B", "non_unate")]
+    assert [(timing.pin, timing.sense) for timing in result.outputs[0].timings] == [
+        ("A", "non_unate"), ("A_N", "non_unate"), ("B", "non_unate"), ("B_N", "non_unate")]
 
 
 @pytest.mark.parametrize("current", [0.0, 1e-12])
@@ -190,11 +264,15 @@ def test_leakage_power_adds_each_held_high_input():
 # Table check
 
 def full_timing():
-    return Timing("B", "non_unate", {}, {}, {key: [[0.1] * 5 for _ in range(5)] for key in KEYS})
+    sides = xor2_arc("B", "Y").sides
+    timing = Timing("B", "non_unate", sides, tables={key: [[0.1] * 5 for _ in range(5)] for key in KEYS})
+    timing.states = [State(when, side.sdf_cond, side.sense, {key: [[0.1] * 5 for _ in range(5)] for key in KEYS})
+                     for when, side in sides.items()]
+    return timing
 
 
 def test_check_tables_passes_a_full_timing():
-    print("checking a timing whose six tables are full")
+    print("checking a timing whose default arc and side states have six full tables")
     check_tables("ks_xor2_1", "typ_1p20V_27C", "Y", full_timing())
 
 
@@ -204,16 +282,16 @@ def test_check_tables_fails_on_a_missing_table(key):
     timing = full_timing()
     del timing.tables[key]
     with pytest.raises(CharacteriseError,
-                       match=f"^ks_xor2_1 at typ_1p20V_27C: the {key} table of B to Y is incomplete$"):
+                       match=f"^ks_xor2_1 at typ_1p20V_27C: the {key} table of B to Y \\(default arc\\) is incomplete$"):
         check_tables("ks_xor2_1", "typ_1p20V_27C", "Y", timing)
 
 
 @pytest.mark.parametrize("key", KEYS)
 def test_check_tables_fails_on_a_missing_point(key):
-    print(f"checking a timing whose {key} table lacks its last point")
+    print(f"checking a timing whose {key} table of one side state lacks its last point")
     timing = full_timing()
-    timing.tables[key][4][4] = None
-    with pytest.raises(CharacteriseError, match=f"the {key} table of B to Y is incomplete$"):
+    timing.states[1].tables[key][4][4] = None
+    with pytest.raises(CharacteriseError, match=f"the {key} table of B to Y \\(A&!A_N\\) is incomplete$"):
         check_tables("ks_xor2_1", "typ_1p20V_27C", "Y", timing)
 
 
@@ -284,15 +362,29 @@ def tmp_root(tmp_path):
     return root
 
 
+def heavy_table_copies(name, item, chosen, settings):
+    """The table copies with every output at 1 nF, which no output charges within the settle time."""
+    copies = TABLE_COPIES(name, item, chosen, settings)
+    for copy in copies:
+        copy.loads = {output: 1000.0 for output in copy.loads}
+    return copies
+
+
+TABLE_COPIES = characteriser.table_copies
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case, stage, measurement", [
-    ("short_settle", "screening", "ks_xor2_1_a_y_rise_0_delay"),
-    ("table_load", "tables", "ks_xor2_1_a_y_rise_s0_l4_delay"),
+    ("short_settle", "screening", "ks_xor2_1_a_0_s0_l0_a_y_delay"),
+    ("heavy_tables", "tables", "ks_xor2_1_a_0_s0_l0_a_y_delay"),
 ])
 def test_failed_measurement_fails_the_run_and_writes_nothing(tmp_path, monkeypatch, case, stage, measurement):
-    print(f"characterising ks_xor2_1 with the {case} settings, whose {stage} run cannot measure its outputs")
+    print(f"characterising ks_xor2_1 with {case}, whose {stage} run cannot measure its outputs")
     root = tmp_root(tmp_path)
-    monkeypatch.setattr(settings_file, "SETTINGS", CASES / "settings" / f"{case}.toml")
+    if case == "heavy_tables":
+        monkeypatch.setattr(characteriser, "table_copies", heavy_table_copies)
+    else:
+        monkeypatch.setattr(settings_file, "SETTINGS", CASES / "settings" / f"{case}.toml")
     typical = [corner for corner in library.corners(root) if corner.name == "typ_1p20V_27C"]
     with pytest.raises(CharacteriseError) as caught:
         library.run(["ks_xor2_1"], typical, root=root, jobs=1, cells=ROOT / "cells", extract=False)
@@ -314,3 +406,46 @@ def test_only_the_locked_corners_install(kinds, temperatures, expected):
     print(f"asking whether --corner {kinds} --temp {temperatures} is the locked set")
     found = library.corners(ROOT, kinds, library.parse_temperatures(temperatures) if temperatures else None)
     assert library.locked_set(found, library.locked(ROOT)) is expected
+
+
+# Named cells
+
+def named_root(tmp_path, libraries=True):
+    """A tree with the sign-off files, the cells, the committed Liberty and the drawn tapfill slice."""
+    root = tmp_root(tmp_path)
+    shutil.copytree(ROOT / "cells", root / "cells")
+    if libraries:
+        for path in (ROOT / "lib").glob("*.lib"):
+            shutil.copyfile(path, root / "lib" / path.name)
+    (root / "build" / "gds").mkdir(parents=True)
+    gds = ROOT / "build" / "gds" / "ks_tapfill_1.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; `knit-slice cells build --all` draws it")
+    shutil.copyfile(gds, root / "build" / "gds" / "ks_tapfill_1.gds")
+    return root
+
+
+def test_named_cell_run_keeps_every_other_cells_tables(tmp_path):
+    print("characterising ks_tapfill_1 alone at the locked corners and keeping ks_xor2_1's committed tables")
+    root = named_root(tmp_path)
+    written, _ = library.run(["ks_tapfill_1"], library.locked(root), root=root, jobs=1, cells=root / "cells",
+                             extract=False)
+    assert sorted(str(path) for path in written if str(path).startswith("lib/")) == sorted(
+        f"lib/{path.name}" for path in (ROOT / "lib").glob("*.lib"))
+    for path in (ROOT / "lib").glob("*.lib"):
+        before, after = parse_liberty(path.read_text()), parse_liberty((root / "lib" / path.name).read_text())
+        assert [str(cell.args[0]) for cell in after.get_groups("cell")] == ["ks_tapfill_1", "ks_xor2_1"]
+        old = [cell for cell in before.get_groups("cell") if str(cell.args[0]) == "ks_xor2_1"]
+        new = [cell for cell in after.get_groups("cell") if str(cell.args[0]) == "ks_xor2_1"]
+        assert str(old[0]) == str(new[0]), path.name
+    assert not (root / "verilog" / "ks_xor2_1.v").exists()
+    assert not (root / "doc" / "datasheets" / "ks_xor2_1.md").exists()
+
+
+def test_named_cell_run_without_earlier_tables_fails(tmp_path):
+    print("characterising ks_tapfill_1 alone where no Liberty holds ks_xor2_1's tables")
+    root = named_root(tmp_path, libraries=False)
+    with pytest.raises(CharacteriseError, match="the earlier tables of ks_xor2_1 cannot be read .*; characterise "
+                                                "every cell$"):
+        library.run(["ks_tapfill_1"], library.locked(root), root=root, jobs=1, cells=root / "cells", extract=False)
+    assert list((root / "lib").iterdir()) == []

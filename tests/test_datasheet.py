@@ -171,10 +171,10 @@ def test_summary_and_pins():
     assert summary["area"] == "7.2576 um2, 4 sites of 0.48 um by 3.78 um"
     assert summary["transistors"] == "7 in the schematic, 10 in the RPL paper"
     assert rows(text, "## Pins")[1:] == [
-        ["A", "input", "pass input", "A_N"], ["A_N", "input", "pass input", "A"],
-        ["B", "input", "gate input", "B_N"], ["B_N", "input", "gate input", "B"],
-        ["Y", "output", "pass output", "Y_N"], ["Y_N", "output", "pass output", "Y"],
-        ["VDD, VSS", "supply", "rails on Metal1", ""]]
+        ["A", "input", "pass input", "A_N", "none given"], ["A_N", "input", "pass input", "A", "none given"],
+        ["B", "input", "gate input", "B_N", "none given"], ["B_N", "input", "gate input", "B", "none given"],
+        ["Y", "output", "pass output", "Y_N", "none given"], ["Y_N", "output", "pass output", "Y", "none given"],
+        ["VDD, VSS", "supply", "rails on Metal1", "", ""]]
     assert rows(text, "## Corners")[1:] == [["typ", "lib/knit_slice_typ.lib", "1.2", "27", "80"],
                                             ["slow", "lib/knit_slice_slow.lib", "1.08", "-40", "20"]]
     assert rows(text, "## Input capacitance")[1:] == [["A", "0.0021", "0.0019"], ["A_N", "0.0022", "0.002"],

@@ -108,6 +108,11 @@ def test_block_instantiates_every_row_cell():
     assert not missing
 
 
+def test_block_flow_turns_pin_swaps_off():
+    print("checking that the block's flow keeps repair_timing from swapping pins")
+    assert settings("block")["SKIP_PIN_SWAP"] == ["1"]
+
+
 def test_routed_check_reads_the_block_flow():
     print("checking that signoff's routed check reads the block's final database and GDS")
     results = "build/flow/block/results/ihp-sg13g2/block/base"

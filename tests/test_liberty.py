@@ -1,5 +1,6 @@
 """Tests of the Liberty writer and the specify block"""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from knit_slice.characterise import datasheet, liberty, settings as settings_file, specify
-from knit_slice.characterise.characteriser import CellResult, Output, Timing
+from knit_slice.characterise.characteriser import CellResult, Output, State, Timing
 from knit_slice.characterise.datasheet import DatasheetError
 from knit_slice.characterise.liberty import LibertyError
 from knit_slice.spice.corners import Corner
@@ -25,20 +26,28 @@ def grid(base, step):
     return [[round(base + step * i + step * 0.1 * j * j, 4) for j in range(5)] for i in range(5)]
 
 
-def timing(pin, sense, base):
-    tables = {key: grid(base + 0.5 * number, 0.01 if "power" not in key else -0.002)
-              for number, key in enumerate(KEYS)}
-    return Timing(pin, sense, {}, {}, tables)
+def tables(base):
+    return {key: grid(base + 0.5 * number, 0.01 if "power" not in key else -0.002) for number, key in enumerate(KEYS)}
+
+
+def timing(pin, sense, base, states=()):
+    found = Timing(pin, sense, {}, tables=tables(base))
+    found.states = [State(when, sdf, side_sense, tables(base + 0.1 * (count + 1)))
+                    for count, (when, sdf, side_sense) in enumerate(states)]
+    return found
 
 
 def results():
     case = CellResult("ks_case_1", 3.6288, False, leakage=[("!X", 10.5), ("X", 20.25)],
                       capacitance={"X": 0.0021}, outputs=[
-                          Output("Y", "!X", "pass output", [timing("X", "negative_unate", 0.02)])])
+                          Output("Y", "!X", "pass output", [timing("X", "negative_unate", 0.02)])],
+                      kinds={"X": "pass input", "Y": "pass output"})
     drive = CellResult("ks_drive_1", 7.2576, False, leakage=[("!A&!B", 1.5), ("A&B", 2.5)],
                        capacitance={"A": 0.0015, "B": 0.0017}, outputs=[
-                           Output("Z", "A & B", "driven output",
-                                  [timing("A", "positive_unate", 0.03), timing("B", "positive_unate", 0.04)])])
+                           Output("Z", "A & B", "driven output", [
+                               timing("A", "positive_unate", 0.03, [("B", "B == 1'b1", "positive_unate")]),
+                               timing("B", "positive_unate", 0.04)])],
+                       kinds={"A": "gate input", "B": "gate input", "Z": "driven output"})
     fill = CellResult("ks_fill_1", 1.8144, True)
     return {"ks_case_1": case, "ks_drive_1": drive, "ks_fill_1": fill}
 
@@ -63,7 +72,8 @@ def group(parent, kind, name):
 
 
 def timings(pin):
-    return {str(item.get("related_pin")).strip('"'): item for item in pin.get_groups("timing")}
+    """The default timing group of each related pin, the one without a when."""
+    return {str(item.get("related_pin")).strip('"'): item for item in pin.get_groups("timing") if item.get("when") is None}
 
 
 # Library header
@@ -218,18 +228,20 @@ def test_specify_delays_equal_the_typical_tables_by_hand():
     reference = settings_file.read()
     found = {(related, output): (rise, fall) for related, output, rise, fall in
              specify.delays(library, "ks_xor2_1", reference.reference_slew, reference.reference_load)}
-    assert sorted(found) == [("A", "Y"), ("A", "Y_N"), ("B", "Y"), ("B", "Y_N")]
+    assert sorted(found) == [(pin, output) for pin in ("A", "A_N", "B", "B_N") for output in ("Y", "Y_N")]
     slews, loads, rise = committed_table(parsed, "Y", "B", "cell_rise")
     _, _, fall = committed_table(parsed, "Y", "B", "cell_fall")
 
-    # Read the reference point, which lies on the second slew and the second load
-    assert (slews[1], loads[1]) == (reference.reference_slew, reference.reference_load)
-    assert found[("B", "Y")] == pytest.approx((rise[1][1], fall[1][1]), rel=1e-9)
+    # Read the reference point, on the second load and two thirds of the way from the first slew to the second
+    assert slews[:2] == [0.01, 0.04] and loads[1] == reference.reference_load == 0.003
+    assert reference.reference_slew == 0.03
+    by_hand = [(table[0][1] + 2 * table[1][1]) / 3 for table in (rise, fall)]
+    assert found[("B", "Y")] == pytest.approx(by_hand, rel=1e-9)
 
-    # Weigh the four points around 50 ps and 5 fF, 0.4 of the way along each axis
-    assert slews[1:3] == [0.03, 0.08] and loads[1:3] == [0.003, 0.008]
-    rise_by_hand = 0.36 * rise[1][1] + 0.24 * rise[2][1] + 0.24 * rise[1][2] + 0.16 * rise[2][2]
-    fall_by_hand = 0.36 * fall[1][1] + 0.24 * fall[2][1] + 0.24 * fall[1][2] + 0.16 * fall[2][2]
+    # Weigh the four points around 50 ps and 5 fF, an eighth of the way along the slews and 0.4 along the loads
+    assert slews[1:3] == [0.04, 0.12] and loads[1:3] == [0.003, 0.008]
+    rise_by_hand = 0.525 * rise[1][1] + 0.075 * rise[2][1] + 0.35 * rise[1][2] + 0.05 * rise[2][2]
+    fall_by_hand = 0.525 * fall[1][1] + 0.075 * fall[2][1] + 0.35 * fall[1][2] + 0.05 * fall[2][2]
     found = {(related, output): (rise, fall) for related, output, rise, fall in
              specify.delays(library, "ks_xor2_1", 0.05, 0.005)}
     assert found[("B", "Y")] == pytest.approx((rise_by_hand, fall_by_hand), rel=1e-9)
@@ -285,3 +297,108 @@ def test_insert_reads_past_a_comment_that_names_specify(comment):
     print("inserting a specify block into a model whose comment says specify")
     model = MODEL.replace("endmodule\n", comment + "endmodule\n")
     assert specify.insert(model, BLOCK, "case") == model.replace("endmodule\n", BLOCK + "endmodule\n")
+
+
+# Limits, side states and the input edge
+
+def test_pins_carry_their_kinds_limits_and_the_library_its_defaults(written):
+    print("reading back max_transition, max_capacitance, min_capacitance and the library defaults")
+    _, parsed, found = written
+    case, drive = group(parsed, "cell", "ks_case_1"), group(parsed, "cell", "ks_drive_1")
+    assert float(group(case, "pin", "X").get("max_transition")) == found.max_transition["pass input"]
+    assert float(group(drive, "pin", "A").get("max_transition")) == found.max_transition["gate input"]
+    y, z = group(case, "pin", "Y"), group(drive, "pin", "Z")
+    assert float(y.get("max_capacitance")) == found.max_capacitance["pass output"]
+    assert float(z.get("max_capacitance")) == found.max_capacitance["driven output"]
+    assert float(y.get("min_capacitance")) == found.loads["pass output"][0]
+    assert float(z.get("min_capacitance")) == found.loads["driven output"][0]
+    assert float(parsed.get("default_max_transition")) == min(found.max_transition.values())
+    assert float(parsed.get("default_max_capacitance")) == min(found.max_capacitance.values())
+    assert parsed.get("default_fanout_load") == 1
+
+
+def test_side_states_are_written_under_when_beside_the_default_arc(written):
+    print("reading back the timing groups of A to Z, one under when B and the default arc")
+    _, parsed, _ = written
+    z = group(group(parsed, "cell", "ks_drive_1"), "pin", "Z")
+    groups = [item for item in z.get_groups("timing") if str(item.get("related_pin")).strip('"') == "A"]
+    assert [str(item.get("when")).strip('"') if item.get("when") is not None else None for item in groups] == [
+        "B", None]
+    assert str(groups[0].get("sdf_cond")).strip('"') == "B == 1'b1"
+    state = results()["ks_drive_1"].outputs[0].timings[0].states[0]
+    assert numbers(groups[0].get_groups("cell_rise")[0].get("values")) == state.tables["cell_rise"]
+    powers = [item for item in z.get_groups("internal_power") if str(item.get("related_pin")).strip('"') == "A"]
+    assert len(powers) == 1 and powers[0].get("when") is None
+
+
+def test_driver_waveform_holds_the_settings_edge(written):
+    print("reading back the normalized driver waveform and each input's reference to it")
+    _, parsed, found = written
+    waveform = group(parsed, "normalized_driver_waveform", "driver_waveform_5")
+    assert str(waveform.get("driver_waveform_name")).strip('"') == liberty.WAVEFORM
+    assert numbers(waveform.get("index_1")) == [list(found.slews)]
+    assert numbers(waveform.get("index_2")) == [[share for _, share in found.waveform]]
+    rows = numbers(waveform.get("values"))
+    for slew, row in zip(found.slews, rows):
+        assert row == pytest.approx([time for time, _ in found.edge(slew)], rel=1e-5)
+    pin = group(group(parsed, "cell", "ks_case_1"), "pin", "X")
+    for key in ("driver_waveform_rise", "driver_waveform_fall"):
+        assert str(pin.get(key)).strip('"') == liberty.WAVEFORM
+
+
+def test_committed_complement_arcs_have_the_true_arcs_when_strings():
+    print("comparing the when strings of A_N and A, and of B_N and B, in every committed library")
+    for path in sorted((ROOT / "lib").glob("*.lib")):
+        cell = group(parse_liberty(path.read_text()), "cell", "ks_xor2_1")
+        for output in ("Y", "Y_N"):
+            found = {}
+            for item in group(cell, "pin", output).get_groups("timing"):
+                if item.get("when") is not None:
+                    found.setdefault(str(item.get("related_pin")).strip('"'), []).append(str(item.get("when")))
+            assert found["A"] == found["A_N"] and found["B"] == found["B_N"], path
+            assert all("A" not in when for when in found["A"]) and all("B" not in when for when in found["B"])
+
+
+# Tables kept on a named-cell run
+
+def test_kept_cells_come_back_from_an_earlier_file(tmp_path, written):
+    print("keeping ks_drive_1 from a written library and rewriting it around a fresh ks_case_1")
+    body, _, found = written
+    earlier = tmp_path / "earlier.lib"
+    earlier.write_text(body)
+    kept = liberty.kept_cells(earlier, CORNER, found, ["ks_drive_1", "ks_fill_1"])
+    fresh = {"ks_case_1": results()["ks_case_1"]}
+    text = liberty.text(CORNER, fresh, found, GENERATOR, kept, ["ks_case_1", "ks_drive_1", "ks_fill_1"])
+    again = parse_liberty(text)
+    assert [str(item.args[0]) for item in again.get_groups("cell")] == ["ks_case_1", "ks_drive_1", "ks_fill_1"]
+    assert str(group(again, "cell", "ks_drive_1")) == str(group(parse_liberty(body), "cell", "ks_drive_1"))
+
+
+def test_kept_cell_missing_from_the_earlier_file_fails(tmp_path, written):
+    print("keeping ks_other_1, which the earlier library does not hold")
+    body, _, found = written
+    earlier = tmp_path / "earlier.lib"
+    earlier.write_text(body)
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(earlier))}: holds no tables of ks_other_1; "):
+        liberty.kept_cells(earlier, CORNER, found, ["ks_other_1"])
+
+
+def test_kept_cells_under_other_axes_fail(tmp_path, written):
+    print("keeping ks_drive_1 from a library written with another slew axis")
+    _, _, found = written
+    other = dataclasses.replace(found, slews=(0.01, 0.03, 0.08, 0.2, 0.5))
+    earlier = tmp_path / "earlier.lib"
+    earlier.write_text(liberty.text(CORNER, results(), other, GENERATOR))
+    with pytest.raises(LibertyError, match="differs from today's settings, so the kept cells' tables would not match"):
+        liberty.kept_cells(earlier, CORNER, found, ["ks_drive_1"])
+
+
+@pytest.mark.parametrize("content", [None, "library (x) {"], ids=["missing", "garbled"])
+def test_kept_cells_from_a_missing_or_garbled_file_fail(tmp_path, written, content):
+    print(f"keeping ks_drive_1 from an earlier library that is {'missing' if content is None else 'garbled'}")
+    _, _, found = written
+    earlier = tmp_path / "earlier.lib"
+    if content is not None:
+        earlier.write_text(content)
+    with pytest.raises(LibertyError, match=f"^{re.escape(str(earlier))}: "):
+        liberty.kept_cells(earlier, CORNER, found, ["ks_drive_1"])

@@ -13,10 +13,14 @@ module ks_xor2_1 (A, A_N, B, B_N, Y, Y_N);
   assign Y_N = legal ? ~(A ^ B) : 1'bx;
   // Delays at 30 ps input slew and 3 fF load, from the typical Liberty
   specify
-    (A => Y) = (0.054, 0.033);
-    (B => Y) = (0.061, 0.034);
-    (A => Y_N) = (0.055, 0.031);
-    (B => Y_N) = (0.060, 0.032);
+    (A => Y) = (0.060, 0.038);
+    (A_N => Y) = (0.060, 0.038);
+    (B => Y) = (0.068, 0.038);
+    (B_N => Y) = (0.068, 0.038);
+    (A => Y_N) = (0.060, 0.036);
+    (A_N => Y_N) = (0.060, 0.036);
+    (B => Y_N) = (0.068, 0.036);
+    (B_N => Y_N) = (0.068, 0.036);
   endspecify
 endmodule
 `endcelldefine

@@ -3,9 +3,10 @@
 import itertools
 from dataclasses import dataclass, field
 
-from .expression import Expression, ExpressionError
+from .expression import Expression, ExpressionError, interchangeable
 
 EDGES = ("rise", "fall")
+SENSES = {True: "positive_unate", False: "negative_unate"}
 
 
 class ArcError(Exception):
@@ -14,12 +15,14 @@ class ArcError(Exception):
 
 @dataclass(frozen=True)
 class Case:
-    """One side state and input edge that moves an output."""
+    """One side state and input edge that moves an output, timed from one rail."""
     pin: str
     output: str
     state: tuple
     input_edge: str
     output_edge: str
+    pair: tuple = ()
+    driven: str = None
 
     @property
     def values(self):
@@ -27,7 +30,29 @@ class Case:
 
     @property
     def when(self):
-        return condition(self.values, exclude=self.pin)
+        return condition(self.values, exclude=self.pair or (self.pin,))
+
+    @property
+    def event(self):
+        """The input change that a copy simulates, shared by every rail and output it moves."""
+        return (self.driven or self.pin, self.state)
+
+
+@dataclass
+class Side:
+    """The cases of one arc under one side state, at most one per output edge."""
+    when: str
+    cases: dict = field(default_factory=dict)
+
+    @property
+    def sense(self):
+        same = {case.input_edge == case.output_edge for case in self.cases.values()}
+        return SENSES[same.pop()] if len(same) == 1 else "non_unate"
+
+    @property
+    def sdf_cond(self):
+        case = next(iter(self.cases.values()))
+        return sdf_condition(case.values, exclude=case.pair or (case.pin,))
 
 
 @dataclass
@@ -45,6 +70,18 @@ class Arc:
             return "negative_unate"
         return "non_unate"
 
+    @property
+    def sides(self):
+        """Each side state's cases, in the order the states first appear."""
+        found = {}
+        for edge in EDGES:
+            for case in self.cases[edge]:
+                side = found.setdefault(case.when, Side(case.when))
+                if edge in side.cases:
+                    raise ArcError(f"{self.pin} to {self.output}: two {edge} cases under {case.when}")
+                side.cases[edge] = case
+        return found
+
 
 @dataclass
 class CellLogic:
@@ -56,11 +93,29 @@ class CellLogic:
     states: list
     arcs: list
 
+    @property
+    def free(self):
+        """The rails that a copy drives, each with its partner rail where it has one."""
+        return [pin for pin in self.inputs if pin not in self.partners.values()]
 
-def condition(values, exclude=None):
-    """A Liberty when string for a state, leaving out one pin and its partner rail."""
-    names = [name for name in values if exclude is None or name not in (exclude, f"{exclude}_N")]
+    def rails(self, pin):
+        """A pin and its partner rail, which switch together."""
+        for true, complement in self.partners.items():
+            if pin in (true, complement):
+                return (true, complement)
+        return (pin,)
+
+
+def condition(values, exclude=()):
+    """A Liberty when string for a state, leaving out the pins named."""
+    names = [name for name in values if name not in exclude]
     return "&".join(name if values[name] else f"!{name}" for name in names)
+
+
+def sdf_condition(values, exclude=()):
+    """The same condition as a Verilog expression, as the kit's sdf_cond strings are written."""
+    names = [name for name in values if name not in exclude]
+    return " && ".join(f"{name} == 1'b{values[name]}" for name in names)
 
 
 def toggled(state, pin, partners):
@@ -69,6 +124,21 @@ def toggled(state, pin, partners):
     if pin in partners:
         values[partners[pin]] = 1 - values[partners[pin]]
     return values
+
+
+def check_swaps(spec, functions, inputs, pairs):
+    """Refuse a function under which a rail of a dual-rail pair could trade places with another pin.
+
+    OpenROAD's resizer swaps the nets of two pins whose functions are unchanged by the exchange, and a swap
+    that moves one rail of a pair without its partner leaves an illegal rail state that LVS cannot see.
+    """
+    source = spec.path or spec.name
+    railed = {pin for pair in pairs for pin in pair}
+    for output, expression in functions.items():
+        for first, second in interchangeable(expression, inputs):
+            if first in railed or second in railed:
+                raise ArcError(f"{source}: the function of {output} is unchanged when {first} and {second} trade "
+                               f"places, so OpenROAD's resizer may swap their nets")
 
 
 def cell_logic(spec, legal=None):
@@ -90,6 +160,7 @@ def cell_logic(spec, legal=None):
         for name in expression.names if expression else []:
             if name not in inputs:
                 raise ArcError(f"{source}: {label} names {name}, which is not an input of {spec.name}")
+    check_swaps(spec, functions, inputs, list(partners.items()))
 
     # Walk the free rails, with each complement rail following its true rail
     free = [pin for pin in inputs if pin not in partners.values()]
@@ -104,20 +175,23 @@ def cell_logic(spec, legal=None):
     if not states:
         raise ArcError(f"{source}: no input state of {spec.name} is legal")
 
-    # Collect the cases of every free pin and output
+    # Collect the cases of every rail and output; a complement rail moves with its true rail
+    owners = {complement: true for true, complement in partners.items()}
     arcs = []
     legal_states = [tuple(state.items()) for state in states]
-    for pin in free:
+    for pin in inputs:
+        driven = owners.get(pin, pin)
+        pair = (driven, partners[driven]) if driven in partners else (pin,)
         for output in outputs:
             arc = Arc(pin, output, {edge: [] for edge in EDGES})
             for state in states:
-                after = toggled(state, pin, partners)
+                after = toggled(state, driven, partners)
                 if tuple(after.items()) not in legal_states:
                     continue
                 before_value, after_value = functions[output](state), functions[output](after)
                 if before_value == after_value:
                     continue
-                case = Case(pin, output, tuple(state.items()), EDGES[state[pin]], EDGES[before_value])
+                case = Case(pin, output, tuple(state.items()), EDGES[state[pin]], EDGES[before_value], pair, driven)
                 arc.cases[case.output_edge].append(case)
             if any(arc.cases.values()):
                 arcs.append(arc)

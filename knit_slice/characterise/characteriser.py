@@ -25,11 +25,21 @@ class CharacteriseError(Exception):
 
 
 @dataclass
+class State:
+    """The tables of one side state, written under its when and sdf_cond."""
+    when: str
+    sdf_cond: str
+    sense: str
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
 class Timing:
+    """The arcs from one input rail to one output: its side states' tables and the default arc."""
     pin: str
     sense: str
-    cases: dict
-    screened: dict
+    sides: dict
+    states: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)
 
 
@@ -49,6 +59,7 @@ class CellResult:
     leakage: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     outputs: list = field(default_factory=list)
+    kinds: dict = field(default_factory=dict)
 
     @property
     def mean_leakage(self):
@@ -122,29 +133,55 @@ def output_kind(item, output):
     return item.spec.pins[output]
 
 
-def uniform_loads(item, load):
-    return {output: load for output in item.logic.outputs}
+def loads_at(item, column, settings):
+    """Each output's load at one column of its own kind's load axis."""
+    return {output: settings.loads[output_kind(item, output)][column] for output in item.logic.outputs}
+
+
+def reference_loads(item, settings):
+    return {output: settings.reference_load for output in item.logic.outputs}
+
+
+def events(logic):
+    """Every input change that moves an output, keyed by the driven rail and the state before it."""
+    found = {}
+    for arc in logic.arcs:
+        for edge in EDGES:
+            for case in arc.cases[edge]:
+                found.setdefault(case.event, {})[case.output] = case.output_edge
+    return found
+
+
+def event_label(name, logic, event, point):
+    pin, state = event
+    index = logic.states.index(dict(state))
+    return f"{name}_{pin}_{index}_s{point[0]}_l{point[1]}"
+
+
+def event_copy(name, item, event, point, slew, settings):
+    pin, state = event
+    logic = item.logic
+    return decks.Copy(
+        event_label(name, logic, event, point), name, dict(state), loads_at(item, point[1], settings), pin,
+        EDGES[dict(state)[pin]], slew, events(logic)[event], logic.rails(pin))
 
 
 def screen_copies(name, item, settings):
-    """One copy per side state of every arc at the screening point, and the leakage and capacitance copies."""
+    """Each input change at the table's four corners and centre, and the leakage and capacitance copies."""
     logic, copies = item.logic, []
-    for arc in logic.arcs:
-        slew, load = settings.screen_point(output_kind(item, arc.output))
-        for edge in EDGES:
-            for index, case in enumerate(arc.cases[edge]):
-                copies.append(decks.Copy(
-                    f"{name}_{arc.pin}_{arc.output}_{edge}_{index}", name, case.values,
-                    uniform_loads(item, load), arc.pin, case.input_edge, slew, arc.output, edge))
+    kinds = {output_kind(item, output) for output in logic.outputs}
+    points = {(i, j): slew for kind in sorted(kinds) for i, j, slew, _ in settings.screen_points(kind)}
+    for event in events(logic):
+        for point, slew in points.items():
+            copies.append(event_copy(name, item, event, point, slew, settings))
 
     # Hold each legal state for its leakage
     for index, state in enumerate(logic.states):
-        copies.append(decks.Copy(f"{name}_leak_{index}", name, dict(state), uniform_loads(item, settings.reference_load)))
+        copies.append(decks.Copy(f"{name}_leak_{index}", name, dict(state), reference_loads(item, settings)))
 
     # Switch each free pin from every legal state for its charge
-    free = [pin for pin in logic.inputs if pin not in logic.partners.values()]
-    for pin in free:
-        rails = [pin] + ([logic.partners[pin]] if pin in logic.partners else [])
+    for pin in logic.free:
+        rails = list(logic.rails(pin))
         for index, state in enumerate(logic.states):
             after = dict(state)
             for rail in rails:
@@ -152,32 +189,59 @@ def screen_copies(name, item, settings):
             if after not in logic.states:
                 continue
             copies.append(decks.Copy(
-                f"{name}_cap_{pin}_{index}", name, dict(state), uniform_loads(item, settings.reference_load),
+                f"{name}_cap_{pin}_{index}", name, dict(state), reference_loads(item, settings),
                 pin, EDGES[state[pin]], settings.reference_slew, charges=rails))
     return copies
 
 
 def table_copies(name, item, chosen, settings):
-    """Twenty-five copies for each arc's slowest case, one per slew and load."""
+    """Twenty-five copies of each input change that a tabled side state needs, one per slew and load."""
     copies = []
-    for (pin, output, edge), case in chosen.items():
-        loads = settings.loads[output_kind(item, output)]
+    for event in chosen:
         for i, slew in enumerate(settings.slews):
-            for j, load in enumerate(loads):
-                copies.append(decks.Copy(
-                    f"{name}_{pin}_{output}_{edge}_s{i}_l{j}", name, case.values, uniform_loads(item, load),
-                    pin, case.input_edge, slew, output, edge))
+            for j in range(len(settings.slews)):
+                copies.append(event_copy(name, item, event, (i, j), slew, settings))
     return copies
 
 
-def slowest(screened):
-    """The case with the greatest delay; the first of equals stays."""
+def within(delay, slowest, share):
+    """Whether a delay comes within a share of the slowest."""
+    return slowest - delay <= share * slowest
+
+
+def tabled_sides(arc, delays, share):
+    """The side states of an arc whose delay comes within share of the slowest at some screened point.
+
+    delays maps each case to its delays at the screened points, in one order.
+    """
+    chosen = []
+    for edge in EDGES:
+        cases = arc.cases[edge]
+        if not cases:
+            continue
+        counts = {len(delays[case]) for case in cases}
+        if len(counts) != 1 or not counts.pop():
+            raise CharacteriseError(f"{arc.pin} to {arc.output}: the {edge} cases were not screened at the same "
+                                    f"points")
+        for point in range(len(delays[cases[0]])):
+            slowest = max(delays[case][point] for case in cases)
+            for case in cases:
+                if within(delays[case][point], slowest, share) and case.when not in chosen:
+                    chosen.append(case.when)
+    return [when for when in arc.sides if when in chosen]
+
+
+def slowest_side(sides, point, edge, delays):
+    """The side state with the greatest delay at one table point; the first of equals stays."""
     best = None
-    for case, delay in screened:
-        if best is None or delay > best[1]:
-            best = (case, delay)
+    for when in sides:
+        value = delays.get((when, edge))
+        if value is None:
+            continue
+        if best is None or value[point] > best[1]:
+            best = (when, value[point])
     if best is None:
-        raise CharacteriseError("no case was screened")
+        raise CharacteriseError(f"no side state has a {edge} delay")
     return best[0]
 
 
@@ -202,12 +266,15 @@ def internal_energy(values, item, rising, corner, settings):
     return (supply - static - loads) / decks.PF
 
 
-def rising_outputs(logic, item):
+def rising_outputs(item):
     """The outputs that a copy's edge takes from 0 to 1."""
-    after = dict(item.state)
-    for rail in [item.pin] + ([logic.partners[item.pin]] if item.pin in logic.partners else []):
-        after[rail] = 1 - after[rail]
-    return [output for output, function in logic.functions.items() if not function(item.state) and function(after)]
+    return [output for output, edge in item.outputs.items() if edge == "rise"]
+
+
+def energy_share(values, item, corner, settings):
+    """Each moved output's share of the internal energy of a copy's edge, so that a power tool adding the
+    outputs counts the cell once."""
+    return internal_energy(values, item, rising_outputs(item), corner, settings) / len(item.outputs)
 
 
 def leakage_power(values, item, corner):
@@ -236,6 +303,8 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
         for corner in corners:
             for group in cell_groups:
                 copies = [item for name in group for item in make_copies(name, corner)]
+                if not copies:
+                    continue
                 deck = decks.build(f"{phase}_{corner.name}_{'_'.join(group)}", f"{title} of {', '.join(group)} at "
                                    f"{corner.name}", corner, copies, netlists, partners, settings, SUPPLIES)
                 built.append(deck)
@@ -249,40 +318,31 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
     # Screen every side state, with leakage and pin charge
     screen = run_phase("screen", "screening", lambda name, corner: screen_copies(name, prepared[name], settings))
 
-    # Pick each arc's slowest case, then table it in one run per corner and group
+    # Choose the side states to table, then table their input changes in one run per corner and group
     results = {corner.name: {} for corner in corners}
     chosen = {}
     for corner, copies, values in screen.values():
-        by_name = {item.label: item for item in copies}
         for name in dict.fromkeys(item.cell for item in copies):
-            logic = prepared[name].logic
-            picks = {}
-            for arc in logic.arcs:
-                for edge in EDGES:
-                    screened = [(case, values[by_name[f"{name}_{arc.pin}_{arc.output}_{edge}_{index}"]
-                                        .measure("delay")])
-                                for index, case in enumerate(arc.cases[edge])]
-                    picks[(arc.pin, arc.output, edge)] = slowest(screened)
-            chosen[(corner.name, name)] = picks
-            results[corner.name][name] = static_results(name, prepared[name], copies, values, corner, settings)
-    tables = run_phase("tables", "tables",
-                       lambda name, corner: table_copies(name, prepared[name], chosen[(corner.name, name)], settings))
+            item = prepared[name]
+            sides = choose_sides(name, item, values, settings)
+            needed = {}
+            for (pin, output), whens in sides.items():
+                arc = next(arc for arc in item.logic.arcs if (arc.pin, arc.output) == (pin, output))
+                for when in whens:
+                    for case in arc.sides[when].cases.values():
+                        needed[case.event] = None
+            chosen[(corner.name, name)] = (sides, list(needed))
+            report(f"{name} at {corner.name}: {len(needed)} input changes tabled for "
+                   f"{sum(len(whens) for whens in sides.values())} side states")
+            results[corner.name][name] = static_results(name, item, copies, values, corner, settings)
+    tables = run_phase("tables", "tables", lambda name, corner: table_copies(
+        name, prepared[name], chosen[(corner.name, name)][1], settings))
 
-    # Fill each arc's tables
+    # Fill each arc's side states and its default arc
     for corner, copies, values in tables.values():
-        for item in copies:
-            result = results[corner.name][item.cell]
-            output = next(entry for entry in result.outputs if entry.pin == item.output)
-            timing = next(entry for entry in output.timings if entry.pin == item.pin)
-            i = settings.slews.index(item.slew)
-            j = settings.loads[output.kind].index(item.loads[item.output])
-            prefix = "cell_" + item.output_edge
-            for key, value in ((prefix, values[item.measure("delay")] / decks.NS),
-                               (item.output_edge + "_transition", values[item.measure("slew")] / decks.NS),
-                               (item.output_edge + "_power", internal_energy(
-                                   values, item, rising_outputs(prepared[item.cell].logic, item), corner, settings))):
-                empty = [[None] * len(settings.loads[output.kind]) for _ in settings.slews]
-                timing.tables.setdefault(key, empty)[i][j] = value
+        for name in dict.fromkeys(item.cell for item in copies):
+            sides, _ = chosen[(corner.name, name)]
+            fill_timings(name, prepared[name], results[corner.name][name], sides, copies, values, corner, settings)
 
     # Add the spacers, which have no devices to simulate
     for corner in corners:
@@ -298,6 +358,75 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
     return results
 
 
+def choose_sides(name, item, values, settings):
+    """The tabled side states of each driven rail and output, from the screening copies' delays.
+
+    A complement rail's arc is the same event as its true rail's, so it takes the true rail's choice, and
+    its when strings are the same.
+    """
+    logic = item.logic
+    kinds = {output_kind(item, output) for output in logic.outputs}
+    points = list(dict.fromkeys((i, j) for kind in sorted(kinds) for i, j, _, _ in settings.screen_points(kind)))
+    chosen = {}
+    for arc in logic.arcs:
+        driven = logic.rails(arc.pin)[0]
+        if arc.pin != driven:
+            continue
+        delays = {}
+        for edge in EDGES:
+            for case in arc.cases[edge]:
+                delays[case] = [values[decks.delay_name(event_label(name, logic, case.event, point), arc.pin,
+                                                        arc.output)] for point in points]
+        chosen[(arc.pin, arc.output)] = tabled_sides(arc, delays, settings.within)
+    for arc in logic.arcs:
+        driven = logic.rails(arc.pin)[0]
+        if arc.pin != driven:
+            chosen[(arc.pin, arc.output)] = chosen[(driven, arc.output)]
+    return chosen
+
+
+def fill_timings(name, item, result, sides, copies, values, corner, settings):
+    """Each tabled side state's tables, and the default arc that holds the slowest of them point by point."""
+    logic = item.logic
+    by_label = {copy.label: copy for copy in copies}
+    size = len(settings.slews)
+    for output in result.outputs:
+        for timing in output.timings:
+            arc = next(arc for arc in logic.arcs if (arc.pin, arc.output) == (timing.pin, output.pin))
+            delays, slews, energies = {}, {}, {}
+            for when in sides[(timing.pin, output.pin)]:
+                side = arc.sides[when]
+                state = State(when, side.sdf_cond, side.sense)
+                for edge, case in side.cases.items():
+                    grid = [[by_label[event_label(name, logic, case.event, (i, j))] for j in range(size)]
+                            for i in range(size)]
+                    delay = [[values[copy.delay(timing.pin, output.pin)] / decks.NS for copy in row] for row in grid]
+                    slew = [[values[copy.slew_of(output.pin)] / decks.NS for copy in row] for row in grid]
+                    energy = [[energy_share(values, copy, corner, settings) for copy in row] for row in grid]
+                    state.tables.update({f"cell_{edge}": delay, f"{edge}_transition": slew, f"{edge}_power": energy})
+                    delays[(when, edge)] = [value for row in delay for value in row]
+                    slews[(when, edge)], energies[(when, edge)] = slew, energy
+                if when:
+                    timing.states.append(state)
+
+            # Take the slowest side state at each point, with its slew, and the mean of their energies
+            whens = sides[(timing.pin, output.pin)]
+            for edge in EDGES:
+                present = [when for when in whens if (when, edge) in delays]
+                if not present:
+                    continue
+                delay = [[None] * size for _ in range(size)]
+                slew = [[None] * size for _ in range(size)]
+                energy = [[None] * size for _ in range(size)]
+                for i in range(size):
+                    for j in range(size):
+                        slowest = slowest_side(present, i * size + j, edge, delays)
+                        delay[i][j] = delays[(slowest, edge)][i * size + j]
+                        slew[i][j] = slews[(slowest, edge)][i][j]
+                        energy[i][j] = sum(energies[(when, edge)][i][j] for when in present) / len(present)
+                timing.tables.update({f"cell_{edge}": delay, f"{edge}_transition": slew, f"{edge}_power": energy})
+
+
 def area(spec):
     return round(spec.sites * frame.site_width() * frame.height() / 1e6, 6)
 
@@ -305,7 +434,7 @@ def area(spec):
 def static_results(name, item, copies, values, corner, settings):
     """Area, leakage, pin capacitance and arc outline of one cell at one corner."""
     logic = item.logic
-    result = CellResult(name, area(item.spec), False)
+    result = CellResult(name, area(item.spec), False, kinds=dict(item.spec.pins))
     for copy in copies:
         if copy.cell != name:
             continue
@@ -336,15 +465,18 @@ def static_results(name, item, copies, values, corner, settings):
         entry = Output(output, item.spec.functions[output], item.spec.pins[output])
         for arc in logic.arcs:
             if arc.output == output:
-                entry.timings.append(Timing(arc.pin, arc.sense, arc.cases, {}))
+                entry.timings.append(Timing(arc.pin, arc.sense, arc.sides))
         result.outputs.append(entry)
     return result
 
 
 def check_tables(name, corner, output, timing):
-    keys = [f"cell_{edge}" for edge in EDGES] + [f"{edge}_transition" for edge in EDGES]
-    keys += [f"{edge}_power" for edge in EDGES]
-    for key in keys:
-        table = timing.tables.get(key)
-        if table is None or any(value is None for row in table for value in row):
-            raise CharacteriseError(f"{name} at {corner}: the {key} table of {timing.pin} to {output} is incomplete")
+    """Hold the default arc and every side state to full tables of each edge that the arc makes."""
+    edges = [edge for edge in EDGES if any(edge in side.cases for side in timing.sides.values())]
+    keys = [form.format(edge) for edge in edges for form in ("cell_{}", "{}_transition", "{}_power")]
+    for label, tables in [("default arc", timing.tables)] + [(state.when, state.tables) for state in timing.states]:
+        for key in keys:
+            table = tables.get(key)
+            if table is None or any(value is None for row in table for value in row):
+                raise CharacteriseError(f"{name} at {corner}: the {key} table of {timing.pin} to {output} "
+                                        f"({label}) is incomplete")

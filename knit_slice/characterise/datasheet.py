@@ -83,6 +83,7 @@ class Corner:
     capacitance: dict
     arcs: list
     other_rail: tuple
+    limits: dict = None
 
 
 @dataclass
@@ -395,7 +396,20 @@ def read_cell(library, spec, circuit, reference, area):
     for name in outputs:
         arcs += read_output(library, pins[name], f"{where} pin {name}", inputs, reference, ranges)
     other_rail = (min(index[0] for index in ranges), max(index[-1] for index in ranges)) if ranges else None
-    return Corner(library, leakage, capacitance, arcs, other_rail)
+
+    # Read each pin's limits
+    limits = {}
+    for name in inputs:
+        value = scalar(pins[name], "max_transition", f"{where} pin {name}", required=False)
+        limits[name] = f"max_transition {number(value)} ns" if value is not None else "none given"
+    for name in outputs:
+        here = f"{where} pin {name}"
+        most = scalar(pins[name], "max_capacitance", here, required=False)
+        least = scalar(pins[name], "min_capacitance", here, required=False)
+        given = [f"{key} {number(value)} pF" for key, value in (("min_capacitance", least), ("max_capacitance", most))
+                 if value is not None]
+        limits[name] = ", ".join(given) or "none given"
+    return Corner(library, leakage, capacitance, arcs, other_rail, limits)
 
 
 # Specification rows
@@ -539,10 +553,18 @@ def sheet(name, root, libraries, swing, config, reference, settings):
     # List the pins
     partner = {first: second for first, second in spec.pairs}
     partner.update({second: first for first, second in spec.pairs})
-    lines += ["", "## Pins", "", line(["pin", "direction", "kind", "other rail"]), line(["---"] * 4)]
-    lines += [line([port, DIRECTION[circuit.directions[port]], spec.pins[port], partner.get(port, "")])
-              for port in signals]
-    lines.append(line(["VDD, VSS", "supply", "rails on Metal1", ""]))
+    limits = corners[0].limits
+    for corner in corners[1:]:
+        if corner.limits != limits:
+            raise DatasheetError(f"{corner.library.path}: the pin limits of {name} differ from those of "
+                                 f"{corners[0].library.path}")
+    lines += ["", "## Pins", ""]
+    if signals:
+        lines += ["The limits are the Liberty files', the same at every corner.", ""]
+    lines += [line(["pin", "direction", "kind", "other rail", "limits"]), line(["---"] * 5)]
+    lines += [line([port, DIRECTION[circuit.directions[port]], spec.pins[port], partner.get(port, ""),
+                    limits[port]]) for port in signals]
+    lines.append(line(["VDD, VSS", "supply", "rails on Metal1", "", ""]))
 
     # List the corners
     lines += ["", "## Corners", "", line(["corner", "Liberty file", "voltage (V)", "temperature (C)",
@@ -562,14 +584,16 @@ def sheet(name, root, libraries, swing, config, reference, settings):
                   f"The figures are read from each corner's Liberty tables at an input slew of "
                   f"{number(reference.slew)} ns and an output load of {number(reference.load)} pF, the "
                   f"characterisation's reference point, and interpolated linearly along each index between table "
-                  f"points, which is bilinear for a table of two indexes. Where a "
-                  f"Liberty file has several timing groups for one arc, each figure is the greatest of them. The "
-                  f"switching energy of an arc is the sum of its rise and fall internal energy.", "",
+                  f"points, which is bilinear for a table of two indexes. Each arc has a timing group under "
+                  f"`when` for every side state that comes near the slowest, and a default group that holds the "
+                  f"slowest of them at every table point, so each figure below is the greatest of its groups. Both "
+                  f"rails of an input pair are timed, each from its own edge. The switching energy of an arc is "
+                  f"the sum of its rise and fall internal energy.", "",
                   "Internal energy is the energy drawn from VDD beyond the cell's static draw and the CV2 of each "
                   "output load that rises, as signoff's arcs check defines it. A pass output's load is charged "
                   "mostly through its pass input, so the figure is small and may be negative at heavy loads. "
-                  "Each output of a dual-rail pair carries the energy of the whole cell, so a power tool that adds "
-                  "both rails of a pair counts it twice."]
+                  "Each output that an input edge moves carries its share of that edge's energy, so a power tool "
+                  "that adds both rails of a pair counts the cell once."]
         for corner in corners:
             lines += ["", f"### {corner.library.corner}", ""]
             if corner.other_rail:

@@ -12,9 +12,21 @@ PF = 1e-12
 SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+[^\s=]+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
+def measure_name(label, kind):
+    return f"{label}_{kind}".lower()
+
+
+def delay_name(label, rail, output):
+    return measure_name(label, f"{rail}_{output}_delay")
+
+
 @dataclass
 class Copy:
-    """One instance of a cell in a deck, with its own supply, drivers and loads."""
+    """One instance of a cell in a deck, with its own supply, drivers and loads.
+
+    A switching copy drives one rail, and its partner rail with it, and times each output that the edge
+    moves from every rail in rails.
+    """
     label: str
     cell: str
     state: dict
@@ -22,12 +34,18 @@ class Copy:
     pin: str = None
     edge: str = None
     slew: float = None
-    output: str = None
-    output_edge: str = None
+    outputs: dict = field(default_factory=dict)
+    rails: tuple = ()
     charges: list = field(default_factory=list)
 
     def measure(self, kind):
-        return f"{self.label}_{kind}".lower()
+        return measure_name(self.label, kind)
+
+    def delay(self, rail, output):
+        return delay_name(self.label, rail, output)
+
+    def slew_of(self, output):
+        return self.measure(f"{output}_slew")
 
 
 @dataclass
@@ -71,6 +89,19 @@ def supply(index):
     return f"vdd{index}"
 
 
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def edge_source(vdd, rising, settings, slew):
+    """A PWL source that holds its start level until the edge and then follows the settings' waveform."""
+    start = settings.start * NS
+    points = [(0.0, 0.0)] + [(start + time * NS, share) for time, share in settings.edge(slew)]
+    if not rising:
+        points = [(time, 1 - share) for time, share in points]
+    return "pwl(" + " ".join(f"{time:.6g} {share * vdd:.6g}" for time, share in points) + ")"
+
+
 def copy_lines(index, item, netlist, partners, vdd, settings, supplies):
     """The instance, supply, drivers and loads of one copy."""
     lines = [f"* {item.label}", f"{supply(index)} s{index} 0 {vdd:g}"]
@@ -93,10 +124,7 @@ def copy_lines(index, item, netlist, partners, vdd, settings, supplies):
         if item.pin in partners:
             ramped[partners[item.pin]] = not ramped[item.pin]
     for pin, value in item.state.items():
-        if pin in ramped:
-            wave = spice_deck.ramp(vdd, ramped[pin], [settings.start * NS], settings.ramp(item.slew) * NS)
-        else:
-            wave = f"dc {value * vdd:g}"
+        wave = edge_source(vdd, ramped[pin], settings, item.slew) if pin in ramped else f"dc {value * vdd:g}"
         lines.append(f"{source(index, pin)} {node(index, pin)} 0 {wave}")
     for pin, load in item.loads.items():
         lines.append(f"c{index}_{pin.lower()} {node(index, pin)} 0 {load * PF:g}")
@@ -108,12 +136,13 @@ def copy_measures(index, item, vdd, settings):
     start = settings.start * NS
     measures = []
 
-    # Time the arc
-    if item.output:
-        measures.append(spice_deck.delay_measure(
-            item.measure("delay"), node(index, item.pin), item.edge,
-            node(index, item.output), item.output_edge, vdd))
-        measures.append(spice_deck.slew_measure(item.measure("slew"), node(index, item.output), item.output_edge, vdd))
+    # Time each output that the edge moves, from each rail of the driven pair
+    for output, output_edge in item.outputs.items():
+        for rail in item.rails:
+            rail_edge = item.edge if item.state[rail] == item.state[item.pin] else other_edge(item.edge)
+            measures.append(spice_deck.delay_measure(
+                item.delay(rail, output), node(index, rail), rail_edge, node(index, output), output_edge, vdd))
+        measures.append(spice_deck.slew_measure(item.slew_of(output), node(index, output), output_edge, vdd))
 
     # Take the supply's charge over the run and its static current before the edge
     measures.append(spice_deck.charge_measure(item.measure("supply_charge"), supply(index), 0.0, stop))

@@ -1,5 +1,6 @@
 """Boolean expressions"""
 
+import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|(.))")
@@ -135,3 +136,20 @@ class Expression:
             return {"and": left and right, "or": left or right, "xor": left != right}[kind]
 
         return int(evaluate(self.tree))
+
+
+def interchangeable(expression, names):
+    """Each pair of names whose values may trade places without changing the expression anywhere."""
+    names = list(names)
+    rows = list(itertools.product((0, 1), repeat=len(names)))
+    table = {row: expression(dict(zip(names, row))) for row in rows}
+    found = []
+    for first, second in itertools.combinations(range(len(names)), 2):
+        swapped = []
+        for row in rows:
+            exchanged = list(row)
+            exchanged[first], exchanged[second] = row[second], row[first]
+            swapped.append(table[tuple(exchanged)] == table[row])
+        if all(swapped):
+            found.append((names[first], names[second]))
+    return found

@@ -1,10 +1,14 @@
 """Liberty writer"""
 
+from pathlib import Path
+
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 LIBRARY = "knit_slice"
 TEMPLATE_KINDS = {"pass output": "pass", "driven output": "driven"}
+WAVEFORM = "knit_slice_edge"
+WAVEFORM_TEMPLATE = "driver_waveform_5"
 EDGES = ("rise", "fall")
 
 
@@ -41,8 +45,8 @@ def header(corner, generator):
     )
 
 
-def library(corner, results, settings):
-    """One corner's library as a liberty-parser group."""
+def library(corner, results, settings, kept=None, order=None):
+    """One corner's library as a liberty-parser group, with the cell groups of kept placed in order."""
     name = library_name(corner)
     attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -59,6 +63,12 @@ def library(corner, results, settings):
         attributes += [Attribute(f"input_threshold_pct_{edge}", 50), Attribute(f"output_threshold_pct_{edge}", 50),
                        Attribute(f"slew_lower_threshold_pct_{edge}", 20),
                        Attribute(f"slew_upper_threshold_pct_{edge}", 80)]
+    # Give the defaults for pins without their own limits, the tightest of each kind's
+    attributes += [
+        Attribute("default_fanout_load", 1),
+        Attribute("default_max_capacitance", number(min(settings.max_capacitance.values()))),
+        Attribute("default_max_transition", number(min(settings.max_transition.values()))),
+    ]
     attributes += [
         Attribute("slew_derate_from_library", 1),
         Attribute("nom_process", 1),
@@ -80,11 +90,30 @@ def library(corner, results, settings):
             Attribute("variable_1", "input_transition_time"),
             Attribute("variable_2", "total_output_net_capacitance"), *index]))
 
-    groups += [cell_group(result) for result in results.values()]
+    # State the input edge that every table was taken with
+    groups.append(Group("lu_table_template", [WAVEFORM_TEMPLATE], [
+        Attribute("variable_1", "input_net_transition"), Attribute("variable_2", "normalized_voltage"),
+        Attribute("index_1", [axis(settings.slews)]),
+        Attribute("index_2", [axis([share for _, share in settings.waveform])])]))
+    groups.append(waveform_group(settings))
+
+    kept = kept or {}
+    for cell in order or list(results):
+        groups.append(cell_group(results[cell], settings) if cell in results else kept[cell])
     return Group("library", [name], attributes, groups)
 
 
-def cell_group(result):
+def waveform_group(settings):
+    """The normalized driver waveform, each row the times in ns at which an edge of one slew reaches each share."""
+    rows = [EscapedString(", ".join(number(time) for time, _ in settings.edge(slew))) for slew in settings.slews]
+    return Group("normalized_driver_waveform", [WAVEFORM_TEMPLATE], [
+        Attribute("driver_waveform_name", EscapedString(WAVEFORM)),
+        Attribute("index_1", [axis(settings.slews)]),
+        Attribute("index_2", [axis([share for _, share in settings.waveform])]),
+        Attribute("values", rows)])
+
+
+def cell_group(result, settings):
     if result.spacer:
         return Group("cell", [result.name], [
             Attribute("area", number(result.area)), Attribute("cell_leakage_power", 0),
@@ -94,37 +123,83 @@ def cell_group(result):
     groups = [Group("leakage_power", [], [Attribute("value", number(value)), Attribute("when", EscapedString(when))])
               for when, value in result.leakage]
     for pin, value in result.capacitance.items():
-        groups.append(Group("pin", [pin], [Attribute("direction", "input"), Attribute("capacitance", number(value))]))
+        kind = result.kinds[pin]
+        groups.append(Group("pin", [pin], [
+            Attribute("direction", "input"), Attribute("capacitance", number(value)),
+            Attribute("driver_waveform_rise", EscapedString(WAVEFORM)),
+            Attribute("driver_waveform_fall", EscapedString(WAVEFORM)),
+            Attribute("max_transition", number(settings.max_transition[kind]))]))
     for output in result.outputs:
-        groups.append(output_group(output))
+        groups.append(output_group(output, settings))
     return Group("cell", [result.name], attributes, groups)
 
 
-def output_group(output):
+def timing_group(pin, sense, tables, delay, state=None):
+    attributes = [Attribute("related_pin", EscapedString(pin))]
+    if state:
+        attributes.append(Attribute("sdf_cond", EscapedString(state.sdf_cond)))
+    attributes += [Attribute("timing_sense", sense), Attribute("timing_type", "combinational")]
+    if state:
+        attributes.append(Attribute("when", EscapedString(state.when)))
+    keys = [key for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if key in tables]
+    return Group("timing", [], attributes, [table(key, delay, tables[key]) for key in keys])
+
+
+def power_group(pin, tables, energy):
+    attributes = [Attribute("related_pin", EscapedString(pin))]
+    keys = [key for key in ("rise_power", "fall_power") if key in tables]
+    return Group("internal_power", [], attributes, [table(key, energy, tables[key]) for key in keys])
+
+
+def output_group(output, settings):
+    """An output pin with its limits, each side state's arcs under when, and the default arc of each rail."""
     short = TEMPLATE_KINDS[output.kind]
     delay, energy = f"delay_{short}_5x5", f"energy_{short}_5x5"
     groups = []
     for timing in output.timings:
-        groups.append(Group("timing", [], [
-            Attribute("related_pin", EscapedString(timing.pin)),
-            Attribute("timing_sense", timing.sense),
-            Attribute("timing_type", "combinational"),
-        ], [table(key, delay, timing.tables[key])
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]))
+        groups += [timing_group(timing.pin, state.sense, state.tables, delay, state) for state in timing.states]
+        groups.append(timing_group(timing.pin, timing.sense, timing.tables, delay))
+    # Give one internal power group per rail, with no when, since OpenSTA weighs every group of an output alike
     for timing in output.timings:
-        groups.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(timing.pin))],
-                            [table(key, energy, timing.tables[key]) for key in ("rise_power", "fall_power")]))
+        groups.append(power_group(timing.pin, timing.tables, energy))
     return Group("pin", [output.pin], [
         Attribute("direction", "output"),
         Attribute("function", EscapedString(f"({output.function})")),
+        Attribute("max_capacitance", number(settings.max_capacitance[output.kind])),
+        Attribute("min_capacitance", number(settings.min_capacitance(output.kind))),
     ], groups)
 
 
-def text(corner, results, settings, generator):
+def text(corner, results, settings, generator, kept=None, order=None):
     """The whole file, read back before it is returned."""
-    body = header(corner, generator) + str(library(corner, results, settings)) + "\n"
-    check(body, f"{file_name(corner)} as written", [name for name in results])
+    order = order or list(results)
+    body = header(corner, generator) + str(library(corner, results, settings, kept, order)) + "\n"
+    check(body, f"{file_name(corner)} as written", order)
     return body
+
+
+def kept_cells(path, corner, settings, names):
+    """The cell groups of names in an earlier Liberty file, whose templates must be today's."""
+    try:
+        parsed = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise LibertyError(f"{path}: the earlier tables of {', '.join(names)} cannot be read "
+                           f"({error.strerror}); characterise every cell") from None
+    except Exception as error:
+        raise LibertyError(f"{path}: liberty-parser cannot read it ({type(error).__name__})") from None
+    # Compare both as liberty-parser writes them back, so that spelling alone makes no difference
+    fresh = {(group.group_name, str(group.args[0])): str(group)
+             for group in parse_liberty(str(library(corner, {}, settings, order=[]))).groups}
+    for group in parsed.groups:
+        if group.group_name.endswith("template") or group.group_name == "normalized_driver_waveform":
+            if fresh.get((group.group_name, str(group.args[0]))) != str(group):
+                raise LibertyError(f"{path}: the {group.group_name} {group.args[0]} differs from today's settings, "
+                                   f"so the kept cells' tables would not match; characterise every cell")
+    found = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("cell")}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LibertyError(f"{path}: holds no tables of {', '.join(missing)}; characterise it as well")
+    return {name: found[name] for name in names}
 
 
 def check(body, source, cells):

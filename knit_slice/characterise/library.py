@@ -7,19 +7,39 @@ import time
 from pathlib import Path
 
 from ..layout import schematic
+from ..layout import cell as cell_description, kit as layout_kit
 from ..layout.kit import ROOT
 from ..spice.corners import Corner, read_limits
 from ..spice.errors import SpiceError
 from ..spice.kit import kit_files
-from ..views.build import CELLS, BuildError, function_model, verilog_view
+from ..views.build import CELLS, BuildError, function_model, known_cells, verilog_view
 from ..views.install import InstallError, write_all
-from . import characteriser, datasheet, liberty, picture, settings as settings_file, specify
+from . import characteriser, datasheet, liberty, limits, picture, settings as settings_file, specify
 from .characteriser import CharacteriseError
 
 LIMITS = Path("signoff") / "knit_slice.limits.toml"
 KINDS = {"typ": "tt", "slow": "ss"}
 GENERATOR = "knit-slice char"
 TYPICAL = "typ"
+
+
+def pass_depth():
+    """The template's pass depth, the most pass stages that one signal crosses between driven outputs."""
+    depth = layout_kit.template().get("provisional", {}).get("pass_depth")
+    if isinstance(depth, bool) or not isinstance(depth, int) or depth < 1:
+        raise CharacteriseError(f"the slice template gives the pass depth as {depth!r}, not a whole number of stages")
+    return depth
+
+
+def pin_kinds(names, cells):
+    """Each cell's pin kinds, from its description."""
+    found = {}
+    for name in names:
+        try:
+            found[name] = dict(cell_description.read(Path(cells) / name / "cell.toml", name).pins)
+        except cell_description.CellError as error:
+            raise CharacteriseError(str(error)) from None
+    return found
 
 
 def corner_name(kind, vdd, temperature):
@@ -148,13 +168,40 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
     results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
                                          report=report, extract_first=extract)
 
-    # Write Liberty for every corner
+    # Write Liberty for every corner, keeping the tables of the cells not named
     outputs, libraries = {}, {}
+    everyone = known_cells(cells)
+    others = [name for name in everyone if name not in names]
+    order = everyone + [name for name in names if name not in everyone]
     for corner in found:
-        text = liberty.text(corner, results[corner.name], settings, GENERATOR)
         folder = Path("lib") if install else Path("build") / "lib"
+        kept = {}
+        if others:
+            earlier = root / folder / liberty.file_name(corner)
+            if not earlier.is_file():
+                earlier = root / "lib" / liberty.file_name(corner)
+            report(f"char: keeping the tables of {', '.join(others)} from {earlier.relative_to(root)}")
+        try:
+            if others:
+                kept = liberty.kept_cells(earlier, corner, settings, others)
+            text = liberty.text(corner, results[corner.name], settings, GENERATOR, kept, order)
+        except liberty.LibertyError as error:
+            raise CharacteriseError(str(error)) from None
         outputs[folder / liberty.file_name(corner)] = text
         libraries[corner.name] = (root / folder / liberty.file_name(corner), text)
+
+    # Hold the limits to a chain of pass stages through every cell of each library
+    depth = pass_depth()
+    kinds = pin_kinds(order, cells)
+    for corner in found:
+        path, text = libraries[corner.name]
+        try:
+            tables = limits.from_library(datasheet.read_library(path, corner.name, text), kinds)
+            slews = limits.chain(tables, settings, depth, corner.name)
+        except (datasheet.DatasheetError, limits.LimitError) as error:
+            raise CharacteriseError(f"the limits do not close over a chain of {depth} pass stages: {error}") from None
+        report(f"char: {corner.name}: a chain of {depth} pass stages at max_capacitance gives slews of "
+               f"{', '.join(f'{slew:.3f}' for slew in slews)} ns")
 
     # Add the typical library's delays to each Verilog view
     base = typical(shipped)

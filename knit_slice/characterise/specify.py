@@ -8,7 +8,10 @@ ENDMODULE = re.compile(r"^endmodule\b", re.MULTILINE)
 
 
 def delays(library, cell, slew, load):
-    """Each arc's rise and fall delay at one slew and load, in ns, from a library that datasheet read."""
+    """Each default arc's rise and fall delay at one slew and load, in ns, from a library that datasheet read.
+
+    The default arc of each rail holds the slowest side state, so the timing groups under when are passed over.
+    """
     source = library.path
     groups = [group for group in library.group.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if len(groups) != 1:
@@ -18,6 +21,8 @@ def delays(library, cell, slew, load):
     for pin in groups[0].get_groups("pin"):
         output = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
+            if timing.get("when") is not None:
+                continue
             related = str(timing.get("related_pin")).strip('"')
             where = f"{source}: {cell} {related} to {output}"
             values = []

@@ -10,6 +10,23 @@ slews = [0.001, 0.002, 0.003, 0.004, 0.005]
 slew = 0.003
 load = 0.003
 
+[waveform]
+points = [[-0.8333, 0.0], [0.8333, 1.0]]
+
+[side_states]
+within = 0.05
+
+[limits]
+chain_start_slew = 0.002
+
+[limits.max_transition]
+"gate input" = 0.005
+"pass input" = 0.005
+
+[limits.max_capacitance]
+"pass output" = 0.04
+"driven output" = 0.15
+
 [transient]
 start = 0.05
 settle = 0.001

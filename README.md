@@ -68,7 +68,13 @@ The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 
 
 `knit-slice char` characterises the cells on the netlists that signoff simulates. It first runs `signoff extract signoff/knit_slice.toml`, which writes `build/extracted/CELL.spice`, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run and one run folder for each process under `build/char/`. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
 
-The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%, and each input is driven by a straight ramp whose 20% to 80% time is the table's slew. Both rails of a dual-rail input pair ramp together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them. Every side state of an arc is first simulated at the middle of the table, and only the slowest state for each pin and output edge is tabled, so a delay is that of its slowest side state. Each arc has a 5 by 5 table of input slew and output load. Arcs start from the true rail of each input pair, which the cell's functions name, so OpenSTA does not time a path through a complement rail, and that gap is listed in `signoff/pending`. The slew axis, a load axis for each kind of output, the reference point and the transient timing are set once in `knit_slice/characterise/settings.toml`.
+The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%. Each input is driven by the edge of the settings' `[waveform]`, a driver-shaped edge scaled so that its 20% to 80% time is the table's slew, and a falling edge is the same shape turned over. The edge is that of a kit sg13g2_inv_1 in a chain of inv_1 stages that each drive two inv_1 inputs, which `python tools/driver_edge.py` prints. In one run of `tests/test_kit_reference.py`, the project's characteriser with this edge gave the kit's own delays and slews of the extracted sg13g2_inv_1 and sg13g2_nand2_1 within 0.4% at the median, where a straight ramp of the same slew gave delays 4% low at the median and down to 13% low. The test holds every run to a band that it states. The Liberty files state the same edge as their `normalized_driver_waveform`, and each input pin names it, so signoff's arcs check drives its own runs with it. Both rails of a dual-rail input pair switch together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them.
+
+Every input change that moves an output is first simulated at the four corners of the table and at its centre. A side state is the state of the cell's other inputs. For each arc and output edge, every side state whose delay comes within 5% of the slowest at one of those five points gets full tables of its own, written under `when` and `sdf_cond` as in the kit's Liberty. Beside them each arc has a default timing group that holds, at every table point, the delay and slew of the slowest of those side states. Each table is 5 by 5, input slew by output load.
+
+Arcs start from both rails of every input pair, so OpenSTA follows the rail that carries the signal. A complement rail's arc is the same input change as its true rail's, timed from its own edge, and its `when` strings leave out the whole pair, so they equal the true rail's. The Liberty function of each output reads every input as its true rail high and its complement low, as in Y = `(A & !A_N) ^ (B & !B_N)`. On every legal state that is the plain function, and under it no rail of a pair can trade places with another pin, so OpenROAD's resizer finds no pins to swap. The characteriser refuses a function under which a rail of a pair could trade places with another pin.
+
+Every input pin carries a `max_transition` and every output a `max_capacitance` and a `min_capacitance`, and the library gives the tightest of each as its default. The limits are chosen so that no path that meets them leaves a table. A pass chain starts from a driven output at its `max_capacitance`, whose slew is at most the settings' chain start, and each pass stage at its `max_capacitance` makes the slew longer. After the template's pass depth of stages the slew must still meet the gate inputs' `max_transition`, and every slew before it the pass inputs'. `knit-slice char` follows that chain through each library it writes and stops when the chain does not close, and `tests/test_limits.py` follows it through the committed files. The pass outputs' `max_capacitance` closes this chain and is not yet the chain bench's, which will also give each pass output its `max_fanout`.
 
 The same runs give the other figures of the library.
 
@@ -76,17 +82,31 @@ The same runs give the other figures of the library.
 |---|---|
 | pin capacitance | the charge that the pin's source delivers over one edge, divided by the swing, with every output at the reference load, averaged over the legal side states and both edges; for a pass input this includes the output load that charges through it |
 | leakage | the power that every source delivers in each legal held state, and their mean as the cell's figure |
-| internal energy | the energy drawn from VDD over the edge, less the static draw and the CV2 of each output load that rises |
+| internal energy | the energy drawn from VDD over the edge, less the static draw and the CV2 of each output load that rises, shared equally among the outputs that the edge moves |
 
-A pass output's load is charged mostly through its pass input, so its internal energy is small and may be negative at heavy loads. Each output of a dual-rail pair carries the energy of the whole cell, because signoff compares each output's rise plus fall energy with the whole cell's, so a power tool that adds both rails of a pair counts the cell's internal energy twice.
+A pass output's load is charged mostly through its pass input, so its internal energy is small and may be negative at heavy loads. Each output of a dual-rail pair carries its share of the edge's energy, so a power tool that adds both rails of a pair counts the cell once. Each output has one `internal_power` group per input rail, without `when`, holding the mean over the tabled side states, because OpenSTA weighs every internal power group of an output alike. `studies/power_check.py` checks this by a second method. It runs one ks_xor2_1 through eight input events in Icarus, has OpenSTA report its internal power with every pin's activity read from the VCD, and compares that with the internal energy of the extracted cell over the same events in ngspice, from ideal sources into capacitor loads at the reference point. OpenSTA over ngspice must lie within 0.75 to 1.33, and `tests/test_power_check.py` runs it in `make test`.
 
-The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. A run of exactly the three locked corners installs its files into `lib/`, and any other run writes all of its files under `build/`. The Verilog views get a specify block with the delays of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
+The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. A run of exactly the three locked corners installs its files into `lib/`, and any other run writes all of its files under `build/`. The Verilog views get a specify block with the delays of each default arc of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
 
-You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships, and only such a run changes the committed files. `--no-install` writes everything under `build/` and leaves the committed files as they are.
+You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships, and only such a run changes the committed files. `--no-install` writes everything under `build/` and leaves the committed files as they are. `knit-slice char CELL ...` characterises the named cells and keeps every other cell's tables as they stand in the Liberty file that it rewrites, or in `lib/` when that file does not exist yet. It stops when those tables are missing or were taken with other axes or another edge.
 
-The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, or when a table, datasheet or picture cannot be completed.
+The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
-In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners. All of it is ks_xor2_1, whose 28 screening copies and 200 table copies per corner make two ngspice runs of about 2 s and 22 s to 24 s at each corner in that run, and ks_tapfill_1 has nothing to simulate. That is the figure to plan further cells against, by their arcs and side states, within the plan's 12 minutes for the library. Each CI run prints its own time in the stage `char-timed`.
+In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
+
+The whole library will not fit the plan's 12 minutes at this cost. The table below counts the input changes of each planned cell from its function, five screening copies for each and 25 table copies for each change that a tabled side state needs.
+
+| cell | legal states | input changes | screening copies | table copies, every state tabled |
+|---|---|---|---|---|
+| ks_xor2_1, ks_xor2cpl_1, ks_ha_1 | 4 | 8 | 52 | 200 |
+| ks_and2_1 | 4 | 4 | 28 | 100 |
+| ks_regen_1 | 2 | 2 | 14 | 50 |
+| ks_fa_1, ks_booth_1 | 8 | 24 | 152 | 600 |
+| ks_ppg_1 | 24 | 56 | 360 | 1,400 |
+| a ks_ccs4_1 slice of four pairs | 16 | 64 | 400 | 1,600 |
+| ks_cmp42_1, ks_cmp42f_1 | 32 | 160 | 992 | 4,000 |
+
+That is 3,246 screening copies per corner, and from about 3,450 table copies, when only the slowest state of each arc and edge is tabled, to 12,950, when every state is. At the measured cost the three locked corners then take from about 24 to 62 minutes on two cores, and the two compressors make up more than half of it. The characterisation is re-planned before the compressors are drawn, and the item stays open in `signoff/pending`.
 
 ## Full swing and the planted fault
 
@@ -98,14 +118,19 @@ The patch `tests/faults/xor_rail_swap.patch` swaps the rails of input A inside k
 
 `make block` places and routes `flow/block/ks_block.v` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, and signoff's `routed` check runs the kit's DRC and LVS on the result. The block splits four inputs into dual-rail pairs with kit cells, chains their parity through three ks_xor2_1, buffers both output rails into kit cells and holds one ks_tapfill_1, so every row cell of the library sits in OpenROAD rows beside the kit's cells. The flow reads the library's committed LEF and typical Liberty and the GDS under `build/gds/`.
 
-The platform is used where it is installed, and nothing of it is copied or changed. Two settings of its own are overridden through the flow's variables.
+The platform is used where it is installed, and nothing of it is copied or changed. Three settings of the flow are given through its variables.
 
 | variable | value | reason |
 |---|---|---|
 | `MAKE_TRACKS` | `flow/make_tracks.tcl` | The platform puts Metal2 on a 0.42 um x pitch, which misses the 0.48 um site grid and most of the cells' pins. The script puts Metal2 at 0.48 um in x and Metal1 and Metal3 at 0.42 um in y, as the slice template states. |
 | `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | The kit's decap cells break rule M1.b of the kit's DRC deck, so the rows are filled with plain fill cells. |
+| `SKIP_PIN_SWAP` | `1`, in the block only | repair_timing could move one rail of a dual-rail pair to another pin, an illegal rail state that LVS cannot see. |
 
 The core of both designs starts on that grid, 24 um inside the die, and measures 100.8 um by 102.06 um, room for the platform's power ring around it.
+
+No two pins of a ks cell are interchangeable under its Liberty functions, so OpenROAD's resizer finds none to swap, and `tests/test_pin_swap.py` asks `rsz::report_swappable_pins` to list no pair for any ks cell while the kit's sg13g2_xor2_1 and sg13g2_nand2_1 still list theirs. A second test places ks_xor2_1 beside kit cells and runs `repair_timing` with the swap move, which must swap the kit XOR2's pins and leave every ks pin on its net. When you take the library through OpenROAD-flow-scripts, set `export SKIP_PIN_SWAP = 1` in your config.mk as `flow/block/config.mk` does. Every repair_timing call of the floorplan, cts and global route stages then gets `-skip_pin_swap`, which the installed OpenROAD obeys even where the floorplan step names the swap move in its sequence. The flow's `place_repair_timing` step calls repair_timing without that flag, so do not use it with these cells.
+
+After the flow, `flow/block/check_netlist.py` simulates `6_final.v` in Icarus with the cells' Verilog, which gives x on illegal rails, and the kit's models, over all 16 values of x. After each value it checks parity, parity_n and the legal expression of every ks instance from `signoff/knit_slice.toml`, and `make block` fails when any of them is wrong.
 
 `make baseline` takes the kit-cell multiplier `flow/baseline/kit_mult8.v`, the signed product written as `$signed(a) * $signed(b)`, through the same flow with sg13g2_stdcell alone. It then measures the routed design and the cell comparison and writes `build/doc/comparison.md`, which signoff's `rebuilt` check holds equal to the committed `doc/comparison.md`. After a change that moves a figure, `.venv/bin/python studies/comparison.py --out doc/comparison.md` writes the committed page from the last runs.
 
@@ -132,11 +157,13 @@ In two runs of `make ci` on a clean clone with two cores, `make block` took 34 s
 | `knit-slice char` | Liberty at the locked corners in `lib/`, specify blocks in `verilog/` and datasheets in `doc/datasheets/` |
 | `knit-slice char --corner typ,slow --temp -40,27,125` | the same at every combination of corner kind and temperature |
 | `knit-slice char --no-install` | the same under `build/` only, for signoff's `rebuilt` check |
-| `make block` | the routed block of row cells under `build/flow/block/`, for signoff's `routed` check |
+| `make block` | the routed block of row cells under `build/flow/block/`, for signoff's `routed` check, and its netlist run in Icarus |
 | `make baseline` | the routed kit-cell multiplier, its measurements, the cell comparison and `build/doc/comparison.md` |
 | `knit-slice primitives build` | the primitive layouts under `build/primitives/` |
 | `python tools/import_rules.py` | copies the kit's DRC rule table into `knit_slice/rules.toml`, refusing a table with a needed rule out of range or a repeated key |
 | `python studies/review_cases.py` | the second review's cases on the ks_xor2_1 schematic |
+| `python tools/driver_edge.py` | the characterisation's input edge, from a chain of kit inv_1 stages, printed for `knit_slice/characterise/settings.toml` |
+| `python studies/power_check.py` | OpenSTA's internal power of one ks_xor2_1, every pin annotated from an Icarus VCD, against ngspice on the extracted cell |
 
 A build stops with one message that names the file and the problem, and writes nothing, when it meets any of these:
 

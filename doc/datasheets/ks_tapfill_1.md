@@ -12,9 +12,9 @@
 
 ## Pins
 
-| pin | direction | kind | other rail |
-| --- | --- | --- | --- |
-| VDD, VSS | supply | rails on Metal1 |  |
+| pin | direction | kind | other rail | limits |
+| --- | --- | --- | --- | --- |
+| VDD, VSS | supply | rails on Metal1 |  |  |
 
 ## Corners
 

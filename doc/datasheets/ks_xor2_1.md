@@ -12,65 +12,79 @@
 
 ## Pins
 
-| pin | direction | kind | other rail |
-| --- | --- | --- | --- |
-| A | input | pass input | A_N |
-| A_N | input | pass input | A |
-| B | input | gate input | B_N |
-| B_N | input | gate input | B |
-| Y | output | pass output | Y_N |
-| Y_N | output | pass output | Y |
-| VDD, VSS | supply | rails on Metal1 |  |
+The limits are the Liberty files', the same at every corner.
+
+| pin | direction | kind | other rail | limits |
+| --- | --- | --- | --- | --- |
+| A | input | pass input | A_N | max_transition 0.6 ns |
+| A_N | input | pass input | A | max_transition 0.6 ns |
+| B | input | gate input | B_N | max_transition 1 ns |
+| B_N | input | gate input | B | max_transition 1 ns |
+| Y | output | pass output | Y_N | min_capacitance 0.001 pF, max_capacitance 0.015 pF |
+| Y_N | output | pass output | Y | min_capacitance 0.001 pF, max_capacitance 0.015 pF |
+| VDD, VSS | supply | rails on Metal1 |  |  |
 
 ## Corners
 
 | corner | Liberty file | voltage (V) | temperature (C) | leakage power (pW) |
 | --- | --- | --- | --- | --- |
 | typ_1p20V_27C | lib/knit_slice_typ_1p20V_27C.lib | 1.2 | 27 | 80.88 |
-| slow_1p08V_m40C | lib/knit_slice_slow_1p08V_m40C.lib | 1.08 | -40 | 2.148 |
+| slow_1p08V_m40C | lib/knit_slice_slow_1p08V_m40C.lib | 1.08 | -40 | 2.149 |
 | slow_1p08V_125C | lib/knit_slice_slow_1p08V_125C.lib | 1.08 | 125 | 351.7 |
 
 ## Timing and energy
 
-The figures are read from each corner's Liberty tables at an input slew of 0.03 ns and an output load of 0.003 pF, the characterisation's reference point, and interpolated linearly along each index between table points, which is bilinear for a table of two indexes. Where a Liberty file has several timing groups for one arc, each figure is the greatest of them. The switching energy of an arc is the sum of its rise and fall internal energy.
+The figures are read from each corner's Liberty tables at an input slew of 0.03 ns and an output load of 0.003 pF, the characterisation's reference point, and interpolated linearly along each index between table points, which is bilinear for a table of two indexes. Each arc has a timing group under `when` for every side state that comes near the slowest, and a default group that holds the slowest of them at every table point, so each figure below is the greatest of its groups. Both rails of an input pair are timed, each from its own edge. The switching energy of an arc is the sum of its rise and fall internal energy.
 
-Internal energy is the energy drawn from VDD beyond the cell's static draw and the CV2 of each output load that rises, as signoff's arcs check defines it. A pass output's load is charged mostly through its pass input, so the figure is small and may be negative at heavy loads. Each output of a dual-rail pair carries the energy of the whole cell, so a power tool that adds both rails of a pair counts it twice.
+Internal energy is the energy drawn from VDD beyond the cell's static draw and the CV2 of each output load that rises, as signoff's arcs check defines it. A pass output's load is charged mostly through its pass input, so the figure is small and may be negative at heavy loads. Each output that an input edge moves carries its share of that edge's energy, so a power tool that adds both rails of a pair counts the cell once.
 
 ### typ_1p20V_27C
 
 | arc | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | switching energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | 0.05445 | 0.03337 | 0.09574 | 0.02448 | 0.002231 |
-| B to Y | 0.06056 | 0.03417 | 0.07137 | 0.02659 | 0.004416 |
-| A to Y_N | 0.05459 | 0.03149 | 0.09425 | 0.02229 | 0.002231 |
-| B to Y_N | 0.06018 | 0.03202 | 0.06945 | 0.02493 | 0.004416 |
+| A to Y | 0.05995 | 0.03812 | 0.1026 | 0.03044 | 0.001167 |
+| A_N to Y | 0.05995 | 0.03812 | 0.1026 | 0.03044 | 0.001167 |
+| B to Y | 0.06819 | 0.03836 | 0.07658 | 0.03219 | 0.002694 |
+| B_N to Y | 0.06819 | 0.03836 | 0.07658 | 0.03219 | 0.002694 |
+| A to Y_N | 0.06027 | 0.03584 | 0.1011 | 0.02806 | 0.001167 |
+| A_N to Y_N | 0.06027 | 0.03584 | 0.1011 | 0.02806 | 0.001167 |
+| B to Y_N | 0.06796 | 0.03588 | 0.07459 | 0.02985 | 0.002694 |
+| B_N to Y_N | 0.06796 | 0.03588 | 0.07459 | 0.02985 | 0.002694 |
 
 ### slow_1p08V_m40C
 
 | arc | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | switching energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | 0.09318 | 0.04528 | 0.1424 | 0.03693 | 0.002629 |
-| B to Y | 0.09926 | 0.04705 | 0.115 | 0.03892 | 0.003762 |
-| A to Y_N | 0.09414 | 0.04222 | 0.1401 | 0.03303 | 0.002629 |
-| B to Y_N | 0.09948 | 0.04368 | 0.1126 | 0.03539 | 0.003762 |
+| A to Y | 0.1023 | 0.05411 | 0.1518 | 0.04217 | 0.001325 |
+| A_N to Y | 0.1023 | 0.05411 | 0.1518 | 0.04217 | 0.001325 |
+| B to Y | 0.1096 | 0.05537 | 0.1173 | 0.04464 | 0.002136 |
+| B_N to Y | 0.1096 | 0.05537 | 0.1173 | 0.04464 | 0.002136 |
+| A to Y_N | 0.1034 | 0.05066 | 0.1495 | 0.03879 | 0.001325 |
+| A_N to Y_N | 0.1034 | 0.05066 | 0.1495 | 0.03879 | 0.001325 |
+| B to Y_N | 0.1097 | 0.05168 | 0.1144 | 0.04121 | 0.002136 |
+| B_N to Y_N | 0.1097 | 0.05168 | 0.1144 | 0.04121 | 0.002136 |
 
 ### slow_1p08V_125C
 
 | arc | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | switching energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | 0.08582 | 0.04622 | 0.1401 | 0.04065 | 0.002274 |
-| B to Y | 0.09278 | 0.04775 | 0.1163 | 0.04302 | 0.00349 |
-| A to Y_N | 0.08629 | 0.04292 | 0.1376 | 0.03634 | 0.002274 |
-| B to Y_N | 0.09261 | 0.04402 | 0.1138 | 0.03925 | 0.00349 |
+| A to Y | 0.09301 | 0.05344 | 0.1478 | 0.04562 | 0.001153 |
+| A_N to Y | 0.09301 | 0.05344 | 0.1478 | 0.04562 | 0.001153 |
+| B to Y | 0.1014 | 0.05432 | 0.1204 | 0.04845 | 0.001978 |
+| B_N to Y | 0.1014 | 0.05432 | 0.1204 | 0.04845 | 0.001978 |
+| A to Y_N | 0.09358 | 0.0498 | 0.1454 | 0.0419 | 0.001153 |
+| A_N to Y_N | 0.09358 | 0.0498 | 0.1454 | 0.0419 | 0.001153 |
+| B to Y_N | 0.1012 | 0.0503 | 0.1172 | 0.04469 | 0.001978 |
+| B_N to Y_N | 0.1012 | 0.0503 | 0.1172 | 0.04469 | 0.001978 |
 
 ## Input capacitance
 
 | pin | typ_1p20V_27C (pF) | slow_1p08V_m40C (pF) | slow_1p08V_125C (pF) |
 | --- | --- | --- | --- |
-| A | 0.005616 | 0.005363 | 0.005599 |
-| A_N | 0.005604 | 0.005351 | 0.005587 |
-| B | 0.002082 | 0.002037 | 0.00203 |
-| B_N | 0.001859 | 0.001814 | 0.001807 |
+| A | 0.005669 | 0.005405 | 0.005635 |
+| A_N | 0.005656 | 0.005392 | 0.005622 |
+| B | 0.002083 | 0.002039 | 0.002032 |
+| B_N | 0.00186 | 0.001815 | 0.001809 |
 
 ## Full swing
 
