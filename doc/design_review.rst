@@ -316,7 +316,7 @@ These came up while ``make block`` and ``make baseline`` were written and their 
      - covered by
    * - B1
      - serious
-     - Driven by kit inverters and loaded by four inverter inputs, the extracted ks_xor2_1 takes 157 ps from B falling to Y rising at typical, where its Liberty gives 114 ps at the same slew and load. Y charges through the inverter on A, which the tables model as an ideal source, so OpenSTA is low for every path that enters a pass input from a real driver. With ideal sources on A the same bench gives 119 ps.
+     - Driven by kit inverters and loaded by four inverter inputs, the extracted ks_xor2_1 takes 157 ps from B falling to Y rising at typical, where its Liberty gave 114 ps at the same slew and load, and gives 118 ps since its default arc holds the slowest side state at every point (L4) and its tables come from the driver-shaped edge (L5). Y charges through the inverter on A, which the tables model as an ideal source, so OpenSTA is low for every path that enters a pass input from a real driver. With ideal sources on A the same bench gives 119 ps.
      - Still open. The chain study measures the error against the driver, depth and load, and the characterisation or the pass-input limits must follow from it. The comparison's second-method check holds the ratio inside 0.8 to 1.5, which catches a factor of 2 but not this error.
      - pending ``plan:study:chain``, ``plan:study:path_timing``; the check of run C1 in ``doc/comparison.md``
    * - B2

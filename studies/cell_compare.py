@@ -59,9 +59,10 @@ LEVEL_BEFORE = 0.01
 # Each output must be within this share of the supply from its rail just before the next event
 SETTLED = 0.05
 
-# Bench delay over Liberty delay at a check point. The kit's arc gives 0.92 and ks_xor2_1's 1.37, high because
-# Y charges through A's inverter where the Liberty holds A ideal (1.04 with A ideal), so 0.8 to 1.5 holds both
-# while a factor of 2 or swapped rise and fall (0.71 for the kit's arc, 3.0 for ks_xor2_1's) falls outside.
+# Bench delay over Liberty delay at a check point. The kit's arc gives 0.92 and ks_xor2_1's 1.33, high because
+# Y charges through A's inverter where the Liberty holds A ideal, so 0.8 to 1.5 holds both while a factor of 2 or
+# swapped rise and fall (0.71 for the kit's arc, 3.0 for ks_xor2_1's, before the side states were screened at
+# five points) falls outside.
 BAND = (0.8, 1.5)
 
 NS = 1e-9
@@ -340,8 +341,9 @@ def bench_deck(contender, corner, netlists, settings, ideal=()):
     body = [".option method=gear reltol=1e-4", "", *supply_lines(vdd)]
     driver = netlists[DRIVER]
 
-    # Drive every rail from its own inverter on the drive supply, or from an ideal one for the pins named ideal
-    ramp_time = settings.ramp(settings.reference_slew)
+    # Drive every rail from its own inverter on the drive supply, or from an ideal one for the pins named ideal.
+    # Each inverter's input is a straight ramp whose 20% to 80% time is the reference slew.
+    ramp_time = settings.reference_slew / (SLEW_FRACTIONS[1] - SLEW_FRACTIONS[0])
     for pin, rails in contender.rails.items():
         for node, inverted in rails:
             body.append(f"v_in_{node} in_{node} 0 {driver_wave(vdd, pin, inverted, ramp_time)}")

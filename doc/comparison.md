@@ -47,9 +47,9 @@ Each kind of figure that signoff does not simulate again is checked at one point
 |---|---|---|---|---|---|
 | baseline energy per multiply | OpenSTA 4.512 pJ | ngspice 4.149 pJ | 1.087 | 0.9 to 1.3 | B3 |
 | delay of A rise (B=1) to sg13g2_xor2_1 X fall | bench 92.6 ps | Liberty 100.2 ps | 0.924 | 0.8 to 1.5 | C1 |
-| delay of B fall (A=1) to ks_xor2_1 Y rise | bench 156.6 ps | Liberty 114.3 ps | 1.370 | 0.8 to 1.5 | C1 |
+| delay of B fall (A=1) to ks_xor2_1 Y rise | bench 156.6 ps | Liberty 118.1 ps | 1.326 | 0.8 to 1.5 | C1 |
 
-ks_xor2_1 takes 1.37 times its Liberty delay here, because Y charges through the kit inverter on A, where the Liberty's tables have an ideal source. This is finding B1 of the design review.
+ks_xor2_1 takes 1.33 times its Liberty delay here, because Y charges through the kit inverter on A, where the Liberty's tables have an ideal source. This is finding B1 of the design review.
 
 ## Runs
 
