@@ -368,7 +368,7 @@ The committed Liberty of ks_xor2_1 passed signoff, but a library user met seven 
      - serious
      - Complement rails were untimed (C6). In a chain of extracted ks_xor2_1 with B = 1 the signal travels through A_N, but OpenSTA timed the true rail through an inverting arc that the signal never takes, off by 0.72 to 1.37 times at depth 2.
      - Every rail of a pair has arcs, each timed from its own edge of the same input change, and a complement arc's ``when`` leaves out the whole pair.
-     - ``tests/test_arcs.py``; ``tests/test_liberty.py::test_committed_complement_arcs_have_the_true_arcs_when_strings``; signoff's ``arcs`` items of every A_N and B_N group
+     - ``tests/test_liberty.py::test_opensta_times_a_path_through_every_rail``, which finds no path through A_N or B_N on 2b46e1e; ``tests/test_arcs.py``; ``tests/test_liberty.py::test_committed_complement_arcs_have_the_true_arcs_when_strings``; signoff's ``arcs`` items of every A_N and B_N group
    * - L4
      - serious
      - Side states were screened at the middle of the table and only the slowest there was tabled. On the kit's own sg13g2_xor2_1 the state not tabled is slower at 23 to 24 of 49 rise points, up to 1.41 times, and at 8 to 9 fall points, up to 2.07 times.

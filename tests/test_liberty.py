@@ -1,7 +1,10 @@
 """Tests of the Liberty writer and the specify block"""
 
 import dataclasses
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -402,3 +405,69 @@ def test_kept_cells_from_a_missing_or_garbled_file_fail(tmp_path, written, conte
         earlier.write_text(content)
     with pytest.raises(LibertyError, match=f"^{re.escape(str(earlier))}: "):
         liberty.kept_cells(earlier, CORNER, found, ["ks_drive_1"])
+
+
+# Paths through each rail in OpenSTA
+
+THROUGH = ROOT / "tests" / "cases" / "liberty"
+RAILS = ("A", "A_N", "B", "B_N")
+ENDPOINT = re.compile(r"^(\S+) \(output\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)$")
+
+
+def through_delays(report):
+    """The arrival at the end of each rail's longest path, or None where OpenSTA finds no path."""
+    found, rail = {}, None
+    for line in report.splitlines():
+        line = line.strip()
+        if line.startswith("rail "):
+            rail = line.split()[1]
+            found[rail] = None
+        elif line == "No paths found.":
+            if rail is None or found[rail] is not None:
+                raise AssertionError(f"unexpected line: {line!r}")
+        elif match := ENDPOINT.match(line):
+            if rail is None or found[rail] is not None:
+                raise AssertionError(f"unexpected endpoint line: {line!r}")
+            found[rail] = float(match.group(3))
+    missing = [name for name in RAILS if name not in found]
+    if missing:
+        raise AssertionError(f"the report names no rail {', '.join(missing)}")
+    return found
+
+
+def sta_through(liberty_path):
+    program = shutil.which("sta")
+    if program is None:
+        pytest.fail("sta is not on PATH, so no path can be timed")
+    environment = dict(os.environ, THROUGH_LIBERTY=str(liberty_path), THROUGH_NETLIST=str(THROUGH / "through_a_n.v"))
+    process = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(THROUGH / "through.tcl")],
+                             capture_output=True, text=True, env=environment, timeout=120)
+    assert process.returncode == 0, f"sta exited with {process.returncode}: {process.stderr[-500:]}"
+    assert "Warning" not in process.stdout + process.stderr, process.stdout + process.stderr
+    return through_delays(process.stdout)
+
+
+def test_opensta_times_a_path_through_every_rail():
+    print("timing one ks_xor2_1 through A, A_N, B and B_N with OpenSTA on the committed typical Liberty")
+    found = sta_through(TYPICAL_LIB)
+    print(", ".join(f"{rail} {delay} ns" for rail, delay in found.items()))
+    assert all(found[rail] is not None and found[rail] > 0 for rail in RAILS)
+    assert found["A_N"] == found["A"] and found["B_N"] == found["B"]
+
+
+def test_through_report_reader_finds_a_rail_without_a_path():
+    print("reading a report in which A_N has no path")
+    report = ("rail A\ny_n (output)   2.00   0.05   1.95 (MET)\nrail A_N\nNo paths found.\n"
+              "rail B\ny (output)   2.00   0.06   1.94 (MET)\nrail B_N\nNo paths found.\n")
+    assert through_delays(report) == {"A": 0.05, "A_N": None, "B": 0.06, "B_N": None}
+
+
+@pytest.mark.parametrize("report", [
+    "rail A\ny_n (output)   2.00   0.05   1.95 (MET)\n",
+    "y_n (output)   2.00   0.05   1.95 (MET)\nrail A\nrail A_N\nrail B\nrail B_N\n",
+    "rail A\ny_n (output) 2.00 0.05 1.95 (MET)\ny (output) 2.00 0.06 1.94 (MET)\nrail A_N\nrail B\nrail B_N\n",
+], ids=["rails_missing", "endpoint_before_rail", "two_endpoints"])
+def test_through_report_reader_refuses_a_garbled_report(report):
+    print("reading a report that misses rails or places an endpoint where none belongs")
+    with pytest.raises(AssertionError):
+        through_delays(report)
