@@ -29,23 +29,6 @@ class Slews:
         return interpolate([self.slews, self.loads], self.values, [slew, load])
 
 
-def from_results(results, corner, settings):
-    """The slew tables of every default arc of a corner's characterisation results."""
-    found = []
-    for result in results.values():
-        for output in result.outputs:
-            for timing in output.timings:
-                for edge in EDGES:
-                    key = f"{edge}_transition"
-                    if key not in timing.tables:
-                        continue
-                    found.append(Slews(
-                        result.kinds[timing.pin], output.kind, list(settings.slews), list(settings.loads[output.kind]),
-                        [value for row in timing.tables[key] for value in row],
-                        f"{result.name} {timing.pin} to {output.pin} {key} at {corner}"))
-    return found
-
-
 def from_library(library, kinds):
     """The slew tables of every default arc of a Liberty file that datasheet read; kinds maps each cell to
     its pin kinds."""

@@ -92,7 +92,7 @@ You can ask for any combination of corner kinds and temperatures, such as `knit-
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
-In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
+In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after, and 87 s in the `char-timed` stage of one clean-clone run of `.ci/run` on two cores, whose whole run took 677 s. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
 
 The whole library will not fit the plan's 12 minutes at this cost. The table below counts the input changes of each planned cell from its function, five screening copies for each and 25 table copies for each change that a tabled side state needs.
 
