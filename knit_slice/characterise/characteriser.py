@@ -158,12 +158,12 @@ def event_label(name, logic, event, point):
     return f"{name}_{pin}_{index}_s{point[0]}_l{point[1]}"
 
 
-def event_copy(name, item, event, point, slew, settings):
+def event_copy(name, item, event, moved, point, slew, settings):
     pin, state = event
     logic = item.logic
     return decks.Copy(
         event_label(name, logic, event, point), name, dict(state), loads_at(item, point[1], settings), pin,
-        EDGES[dict(state)[pin]], slew, events(logic)[event], logic.rails(pin))
+        EDGES[dict(state)[pin]], slew, moved, logic.rails(pin))
 
 
 def screen_copies(name, item, settings):
@@ -171,9 +171,9 @@ def screen_copies(name, item, settings):
     logic, copies = item.logic, []
     kinds = {output_kind(item, output) for output in logic.outputs}
     points = {(i, j): slew for kind in sorted(kinds) for i, j, slew, _ in settings.screen_points(kind)}
-    for event in events(logic):
+    for event, moved in events(logic).items():
         for point, slew in points.items():
-            copies.append(event_copy(name, item, event, point, slew, settings))
+            copies.append(event_copy(name, item, event, moved, point, slew, settings))
 
     # Hold each legal state for its leakage
     for index, state in enumerate(logic.states):
@@ -196,11 +196,11 @@ def screen_copies(name, item, settings):
 
 def table_copies(name, item, chosen, settings):
     """Twenty-five copies of each input change that a tabled side state needs, one per slew and load."""
-    copies = []
+    copies, moved = [], events(item.logic)
     for event in chosen:
         for i, slew in enumerate(settings.slews):
             for j in range(len(settings.slews)):
-                copies.append(event_copy(name, item, event, (i, j), slew, settings))
+                copies.append(event_copy(name, item, event, moved[event], (i, j), slew, settings))
     return copies
 
 
