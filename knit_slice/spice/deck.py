@@ -1,6 +1,6 @@
 """Deck writer"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..layout import schematic
 from .errors import SpiceError
@@ -16,6 +16,7 @@ class Deck:
     name: str
     text: str
     measures: list
+    any_sign: frozenset = field(default_factory=frozenset)
 
 
 def level(vdd, fraction=DELAY_FRACTION):
@@ -71,9 +72,13 @@ def measure_names(name, measures):
     return names
 
 
-def deck(name, title, corner, body, measures, step, stop, includes=()):
-    """A transient deck, loading the kit's models when a corner is given."""
+def deck(name, title, corner, body, measures, step, stop, includes=(), any_sign=()):
+    """A transient deck, loading the kit's models when a corner is given. Measurements named in any_sign
+    may take either sign, and every other one is a positive time unless it ends in _charge."""
     names = measure_names(name, measures)
+    unknown = sorted({item.lower() for item in any_sign} - set(names))
+    if unknown:
+        raise SpiceError(f"deck {name}: measurement {', '.join(unknown)} may take either sign but is not measured")
     lines = [f"* {title}"]
     if corner:
         lines += [f".lib {MODELS} {corner.models}", *(f".include {item}" for item in includes)]
@@ -82,7 +87,7 @@ def deck(name, title, corner, body, measures, step, stop, includes=()):
 
     # Hold ngspice to one thread, since its OpenMP default is two
     lines += [".control", "set num_threads=1", ".endc", ".end", ""]
-    return Deck(name, "\n".join(lines), names)
+    return Deck(name, "\n".join(lines), names, frozenset(item.lower() for item in any_sign))
 
 
 def cell_subcircuit(path):

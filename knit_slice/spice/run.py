@@ -57,7 +57,7 @@ def run_deck(deck, run_dir, kit, command=None, guard=GUARD_SECONDS, report=log):
         last = (process.stderr.strip().splitlines() or ["no message"])[-1]
         raise SpiceError(f"{deck.name}: ngspice exited with {process.returncode} ({last}); see {folder}")
 
-    values = parse_measures(process.stdout, process.stderr, deck.measures, deck.name)
+    values = parse_measures(process.stdout, process.stderr, deck.measures, deck.name, deck.any_sign)
     report(f"{deck.name} done in {time.monotonic() - start:.1f} s, {len(values)} measurements")
     return values
 
