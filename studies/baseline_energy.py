@@ -10,7 +10,6 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,10 +17,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from knit_slice.spice.corners import Corner  # noqa: E402
-from knit_slice.spice.deck import charge_measure, deck  # noqa: E402
+from knit_slice.spice.deck import charge_measure, deck, supply_lines, value_measure  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
+from knit_slice.spice.gate_netlist import NetlistError, icarus_models, read_netlist, read_spef_caps  # noqa: E402
 from knit_slice.spice.kit import STDCELL, kit_files  # noqa: E402
-from knit_slice.spice.measures import parse_measures  # noqa: E402
+from knit_slice.spice.run import run_deck  # noqa: E402
+from knit_slice.spice.subcircuit import read_subcircuits  # noqa: E402
 
 FLOW = ROOT / "flow" / "baseline"
 VECTORS = FLOW / "vectors.txt"
@@ -43,6 +44,9 @@ LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 DIODES = ".lib cornerDIO.lib dio_tt"
 ANTENNA_CELLS = ("sg13g2_antennanp",)
 SUPPLY_PORTS = ("VDD", "VSS")
+
+# The kit's fillers, whose subcircuits hold no devices
+FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_fill_4", "sg13g2_fill_8")
 
 # Vector timing in seconds, with the typical critical path of about 2.3 ns well inside the period
 PERIOD = 5e-9
@@ -69,7 +73,6 @@ LOGIC_LOW, LOGIC_HIGH = 0.1, 0.9
 # around that for another vector set or netlist, well inside the factor of 2 where a conversion fault shows.
 RATIO_BAND = (0.9, 1.3)
 
-GUARD_SECONDS = 600
 STA_GUARD_SECONDS = 120
 
 
@@ -211,214 +214,7 @@ def annotated_pins(text, source="read_vcd"):
     return counts[0]
 
 
-# Gate-level netlist
-
-TOKEN = re.compile(
-    r"\s*(?:(?P<escaped>\\\S+)|(?P<name>[A-Za-z_][A-Za-z0-9_$]*)|(?P<constant>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+)"
-    r"|(?P<number>\d+)|(?P<punct>[()\[\]{};,.:=]))"
-)
-
-
-@dataclass
-class Instance:
-    cell: str
-    name: str
-    pins: dict
-    line: int
-
-
-@dataclass
-class Netlist:
-    name: str
-    ports: dict
-    nets: list
-    instances: list = field(default_factory=list)
-    path: Path = None
-
-
-def strip_comments(text):
-    """Blank out comments, keeping line breaks for line numbers."""
-    def blank(match):
-        return re.sub(r"[^\n]", " ", match.group(0))
-    return re.sub(r"/\*.*?\*/|//[^\n]*", blank, text, flags=re.DOTALL)
-
-
-def tokens(text, path):
-    text = strip_comments(text)
-    position, line, found = 0, 1, []
-    while True:
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            rest = text[position:]
-            if rest.strip():
-                line += rest[: len(rest) - len(rest.lstrip())].count("\n")
-                raise EnergyError(f"{path}:{line}: unparsed text {rest.strip()[:40]!r}")
-            return found
-        line += text[position:match.start(match.lastgroup)].count("\n")
-        kind = match.lastgroup
-        value = match.group(kind)
-        if kind == "escaped":
-            value = value[1:]
-        found.append((kind, value, line))
-        position = match.end()
-
-
-class Reader:
-    def __init__(self, items, path):
-        self.items, self.index, self.path = items, 0, path
-
-    def peek(self):
-        return self.items[self.index] if self.index < len(self.items) else ("end", "", self.last_line())
-
-    def last_line(self):
-        return self.items[-1][2] if self.items else 1
-
-    def take(self, kind=None, value=None):
-        item = self.peek()
-        if item[0] == "end" or (kind and item[0] not in kind) or (value is not None and item[1] != value):
-            wanted = value or " or ".join(kind or ())
-            raise EnergyError(f"{self.path}:{item[2]}: expected {wanted}, found {item[1] or 'the end of the file'!r}")
-        self.index += 1
-        return item
-
-    def name(self):
-        return self.take(("name", "escaped"))[1]
-
-
-def read_range(reader):
-    if reader.peek()[1] != "[":
-        return None
-    reader.take(value="[")
-    first = int(reader.take(("number",))[1])
-    reader.take(value=":")
-    last = int(reader.take(("number",))[1])
-    reader.take(value="]")
-    return first, last
-
-
-def declared_bits(name, bounds):
-    if bounds is None:
-        return [name]
-    first, last = bounds
-    step = 1 if last >= first else -1
-    return [f"{name}[{index}]" for index in range(first, last + step, step)]
-
-
-def read_netlist(path):
-    """A flat structural netlist of named cell instances, as OpenROAD writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"{path}: the netlist is missing")
-    reader = Reader(tokens(path.read_text(), path), path)
-
-    # Read the module header
-    reader.take(("name",), "module")
-    module = reader.name()
-    reader.take(value="(")
-    header = []
-    while reader.peek()[1] != ")":
-        header.append(reader.name())
-        if reader.peek()[1] == ",":
-            reader.take(value=",")
-    reader.take(value=")")
-    reader.take(value=";")
-
-    netlist = Netlist(module, {}, [], path=path)
-    buses, declared = {}, set()
-
-    def declare(name, bounds, line, direction=None):
-        for bit in declared_bits(name, bounds):
-            if bit in declared and direction is None and bit in netlist.ports:
-                continue
-            if bit in declared:
-                raise EnergyError(f"{path}:{line}: net {bit} is declared twice")
-            declared.add(bit)
-            netlist.nets.append(bit)
-            if direction:
-                netlist.ports[bit] = direction
-        if bounds is not None:
-            buses[name] = bounds
-
-    # Read declarations and instances
-    while True:
-        kind, word, line = reader.peek()
-        if kind == "end":
-            raise EnergyError(f"{path}: no endmodule")
-        if word == "endmodule" and kind == "name":
-            reader.take()
-            break
-        if kind == "name" and word in ("input", "output", "inout", "wire"):
-            reader.take()
-            if word == "inout":
-                raise EnergyError(f"{path}:{line}: inout ports are not supported")
-            bounds = read_range(reader)
-            while True:
-                name = reader.name()
-                if word != "wire" and name not in header:
-                    raise EnergyError(f"{path}:{line}: {word} {name} is not in the module's port list")
-                declare(name, bounds, line, None if word == "wire" else word)
-                if reader.peek()[1] != ",":
-                    break
-                reader.take(value=",")
-            reader.take(value=";")
-            continue
-        if kind == "name" and word in ("assign", "module", "reg", "supply0", "supply1", "tri", "parameter"):
-            raise EnergyError(f"{path}:{line}: {word} statements are not supported in a flat cell netlist")
-        netlist.instances.append(read_instance(reader, buses, declared, path))
-
-    undeclared = [
-        name for name in header if not any(bit in netlist.ports for bit in declared_bits(name, buses.get(name)))
-    ]
-    if undeclared:
-        raise EnergyError(f"{path}: port {', '.join(undeclared)} has no direction")
-    if reader.peek()[0] != "end":
-        raise EnergyError(f"{path}:{reader.peek()[2]}: text after endmodule")
-
-    names = [instance.name for instance in netlist.instances]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise EnergyError(f"{path}: instance {', '.join(repeated)} appears twice")
-    return netlist
-
-
-def read_instance(reader, buses, declared, path):
-    cell = reader.name()
-    name = reader.name()
-    line = reader.peek()[2]
-    reader.take(value="(")
-    pins = {}
-    while reader.peek()[1] != ")":
-        if reader.peek()[0] == "end":
-            raise EnergyError(f"{path}: the file ends inside instance {name}")
-        if reader.peek()[1] != ".":
-            raise EnergyError(f"{path}:{reader.peek()[2]}: instance {name} has a positional connection")
-        reader.take(value=".")
-        pin = reader.name()
-        reader.take(value="(")
-        kind, word, where = reader.peek()
-        if word == ")":
-            raise EnergyError(f"{path}:{where}: pin {pin} of instance {name} is unconnected")
-        if kind == "constant" or word == "{":
-            raise EnergyError(f"{path}:{where}: pin {pin} of instance {name} is tied to {word!r}, which is not read")
-        net = reader.name()
-        if reader.peek()[1] == "[":
-            reader.take(value="[")
-            net = f"{net}[{int(reader.take(('number',))[1])}]"
-            reader.take(value="]")
-        elif net in buses:
-            raise EnergyError(f"{path}:{where}: pin {pin} of instance {name} takes the whole bus {net}")
-        if net not in declared:
-            raise EnergyError(f"{path}:{where}: net {net} of instance {name} is not declared")
-        if pin in pins:
-            raise EnergyError(f"{path}:{where}: pin {pin} of instance {name} is connected twice")
-        pins[pin] = net
-        reader.take(value=")")
-        if reader.peek()[1] == ",":
-            reader.take(value=",")
-    reader.take(value=")")
-    reader.take(value=";")
-    return Instance(cell, name, pins, line)
-
+# Multiplier netlist
 
 def check_ports(netlist):
     """The multiplier's ports: a and b in, p out."""
@@ -437,85 +233,14 @@ def pin_count(netlist):
     return sum(len(instance.pins) for instance in netlist.instances) + len(netlist.ports)
 
 
-# Parasitics
-
-SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6, "F": 1.0}
-
-
-def spef_name(text):
-    return re.sub(r"\\(.)", r"\1", text)
-
-
-def read_spef_caps(path):
-    """Each net's total capacitance in farads, from its *D_NET line."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"{path}: the SPEF is missing")
-    scale, names, caps, section = None, {}, {}, None
-    for line_number, raw in enumerate(path.read_text().splitlines(), 1):
-        words = raw.split()
-        if not words:
-            continue
-        where = f"{path}:{line_number}"
-        key = words[0]
-        if key == "*C_UNIT":
-            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
-                raise EnergyError(f"{where}: cannot read the capacitance unit: {raw.strip()!r}")
-            scale = float(words[1]) * SPEF_UNITS[words[2].upper()]
-        elif key == "*NAME_MAP":
-            section = "names"
-        elif key == "*D_NET":
-            section = "net"
-            if len(words) != 3:
-                raise EnergyError(f"{where}: cannot read the net line: {raw.strip()!r}")
-            if scale is None:
-                raise EnergyError(f"{where}: *D_NET before *C_UNIT")
-            net = words[1]
-            if net.startswith("*"):
-                if net[1:] not in names:
-                    raise EnergyError(f"{where}: net {net} is not in the name map")
-                net = names[net[1:]]
-            net = spef_name(net)
-            if net in caps:
-                raise EnergyError(f"{where}: net {net} appears twice")
-            total = number(words[2], where)
-            if total < 0:
-                raise EnergyError(f"{where}: net {net} has a negative capacitance")
-            caps[net] = total * scale
-        elif section == "names" and re.fullmatch(r"\*\d+", key):
-            if len(words) != 2:
-                raise EnergyError(f"{where}: cannot read the name map line: {raw.strip()!r}")
-            names[key[1:]] = spef_name(words[1])
-        elif key.startswith("*") and not re.fullmatch(r"\*\d+(:\S+)?", key) and section == "names":
-            section = None
-    if not caps:
-        raise EnergyError(f"{path}: no *D_NET in the SPEF")
-    return caps
-
-
 # Kit cells
 
-def read_subckt_ports(path):
-    """Port order of every subcircuit in a SPICE file, taken from its .subckt line."""
-    path = Path(path)
-    if not path.is_file():
-        raise EnergyError(f"{path}: the kit's cell netlist is missing")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports = {}
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise EnergyError(f"{path}: a .subckt line has no name")
-            ports[words[1]] = [word for word in words[2:] if "=" not in word]
-    if not ports:
-        raise EnergyError(f"{path}: no .subckt in the kit's cell netlist")
-    return ports
+def kit_cells(path):
+    """Every subcircuit of the kit's cell netlist, each with its port order."""
+    try:
+        return read_subcircuits(path, what="kit cell netlist", empty=FILLERS)
+    except SpiceError as error:
+        raise EnergyError(str(error)) from None
 
 
 # Verilog to SPICE
@@ -549,7 +274,7 @@ def instance_lines(netlist, cells, nodes, supply="vmult"):
         where = f"{netlist.path}:{instance.line}"
         if instance.cell not in cells:
             raise EnergyError(f"{where}: cell {instance.cell} of instance {instance.name} is not in the kit")
-        order = cells[instance.cell]
+        order = cells[instance.cell].ports
         unknown = [pin for pin in instance.pins if pin not in order or pin in SUPPLY_PORTS]
         if unknown:
             raise EnergyError(f"{where}: {instance.cell} has no signal pin {', '.join(unknown)}")
@@ -628,12 +353,12 @@ def bench_deck(netlist, cells, caps, pairs, corner=CORNER, period=PERIOD):
     body, nodes = multiplier_body(netlist, cells, caps)
     vdd = corner.vdd
     driver = cells.get(DRIVER)
-    if driver != ["Y", "A", "VDD", "VSS"]:
+    if driver is None or driver.ports != ["Y", "A", "VDD", "VSS"]:
         raise EnergyError(f"the kit's {DRIVER} does not have the ports Y A VDD VSS")
 
     # Give the multiplier its own supply
     lines = model_lines(netlist)
-    lines += ["", "* Supplies", f"vmult vmult 0 {vdd:g}", f"vdd vdd 0 {vdd:g}", "vss vss 0 0"]
+    lines += ["", "* Supplies", *supply_lines(vdd, {"vmult": "vmult", "vdd": "vdd"}), "vss vss 0 0"]
     lines += ["", "* Multiplier", *body]
 
     # Drive the inputs
@@ -668,17 +393,12 @@ def bench_deck(netlist, cells, caps, pairs, corner=CORNER, period=PERIOD):
         for index in range(width):
             node = nodes[f"{name}[{index}]"]
             at = sample_time(vector, SPICE_LEAD, period)
-            measures.append(f".meas tran out_{vector}_{index} find v({node}) at={at:.6g}")
+            measures.append(value_measure(f"out_{vector}_{index}", f"v({node})", at))
     title = f"{DESIGN} routed netlist, {len(pairs)} vectors every {period * 1e9:g} ns, {corner.name}"
-    return deck("baseline_energy", title, corner, lines, measures, STEP, stop, includes=(STDCELL,))
 
-
-def parse_values(stdout, stderr, expected, source):
-    """Every expected measurement of one run, as a finite number of any sign."""
-    try:
-        return parse_measures(stdout, stderr, expected, source, any_sign=set(expected))
-    except SpiceError as error:
-        raise EnergyError(str(error)) from None
+    # Let every measurement take either sign, since an output level may sit a hair below 0 V
+    names = [statement.split()[2] for statement in measures]
+    return deck("baseline_energy", title, corner, lines, measures, STEP, stop, includes=(STDCELL,), any_sign=names)
 
 
 def check_spice_products(values, pairs, vdd):
@@ -696,24 +416,6 @@ def check_spice_products(values, pairs, vdd):
             if bit != needed:
                 raise EnergyError(f"{where} is {bit}, the product {a * b} needs {needed}")
     return len(pairs)
-
-
-def run_spice(spice_deck, folder, kit):
-    """Run the deck in its own folder beside the kit's .spiceinit, one thread."""
-    program = shutil.which("ngspice")
-    if not program:
-        raise EnergyError("ngspice is not on PATH")
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-    (folder / "deck.cir").write_text(spice_deck.text)
-    environment = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.root), OMP_NUM_THREADS="1")
-    process = run_tool([program, "-b", "deck.cir"], folder, environment, GUARD_SECONDS, "ngspice")
-    (folder / "ngspice.log").write_text(process.stdout)
-    (folder / "ngspice_stderr.log").write_text(process.stderr)
-    if process.returncode != 0:
-        last = (process.stderr.strip().splitlines() or ["no message"])[-1]
-        raise EnergyError(f"ngspice exited with {process.returncode} ({last}); see {folder}")
-    return parse_values(process.stdout, process.stderr, spice_deck.measures, "ngspice")
 
 
 # Tools
@@ -752,23 +454,6 @@ def run_sta(step, folder, files, extra=()):
 
 
 # Gate-level simulation
-
-# Icarus refuses an ifnone on an edge-sensitive path, so the run's copy of the kit models drops those
-# default paths. Every other path stays, and the SDF gives each one its delay.
-IFNONE_EDGE = re.compile(r"ifnone\s*\(\s*(?:posedge|negedge)\s[^;]*;")
-
-
-def icarus_models(verilog_folder, folder):
-    source = verilog_folder / "sg13g2_stdcell.v"
-    primitives = verilog_folder / "sg13g2_udp.v"
-    for path in (source, primitives):
-        if not path.is_file():
-            raise EnergyError(f"{path}: the kit's Verilog model is missing")
-    text, dropped = IFNONE_EDGE.subn("", source.read_text())
-    models = folder / "sg13g2_stdcell_icarus.v"
-    models.write_text(text)
-    return [models, primitives], dropped
-
 
 def parse_simulation(stdout, pairs, period=PERIOD):
     """The testbench's product lines, each held to the vector it belongs to and to the signed product."""
@@ -853,6 +538,28 @@ def gate_level(netlist_path, pairs, folder, kit_folder):
 
 # Steps
 
+def empty_folder(folder, what):
+    """A folder made afresh, by its full path since the tools run inside it."""
+    folder = Path(folder).resolve()
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+    except OSError as error:
+        raise EnergyError(f"{folder}: cannot make the {what} ({error.strerror or error})") from None
+    return folder
+
+
+def write_report(out, report):
+    """Write the JSON whole, through a staged file beside it."""
+    staged = out.with_name(out.name + ".part")
+    try:
+        staged.write_text(json.dumps(report, indent=2) + "\n")
+        staged.replace(out)
+    except OSError as error:
+        raise EnergyError(f"{out}: cannot write the report ({error.strerror or error})") from None
+
+
 def result_files(results):
     results = Path(results)
     if not results.is_dir():
@@ -886,10 +593,8 @@ def measure(results, vectors_path, run_dir):
         raise EnergyError(f"{liberty}: the kit's typical Liberty is missing")
 
     # Copy the routed files into an empty run folder, since the flow may rebuild its results meanwhile
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    (run_dir / "results").mkdir(parents=True)
+    run_dir = empty_folder(run_dir, "run folder")
+    (run_dir / "results").mkdir()
     for key, path in files.items():
         files[key] = Path(shutil.copy2(path, run_dir / "results" / path.name))
 
@@ -897,7 +602,7 @@ def measure(results, vectors_path, run_dir):
     netlist = read_netlist(files["netlist"])
     check_ports(netlist)
     caps = read_spef_caps(files["spef"])
-    cells = read_subckt_ports(kit.stdcell)
+    cells = kit_cells(kit.stdcell)
     log(f"{len(pairs)} vectors from {vectors_path}, {len(netlist.instances)} instances, {len(caps)} SPEF nets")
     sta_files = {"liberty": liberty, "netlist": files["netlist"], "spef": files["spef"], "sdc": files["sdc"]}
     step("inputs", started)
@@ -924,7 +629,7 @@ def measure(results, vectors_path, run_dir):
     # Simulate in ngspice
     started = time.monotonic()
     spice_deck = bench_deck(netlist, cells, caps, pairs)
-    values = run_spice(spice_deck, run_dir / "ngspice", kit)
+    values = run_deck(spice_deck, run_dir, kit, report=log)
     spice_checked = check_spice_products(values, pairs, CORNER.vdd)
     spice_joules = spice_energy(values["supply_charge"], CORNER.vdd, len(pairs))
     log(f"ngspice: {spice_checked} products match, {spice_joules * 1e12:.4f} pJ per multiply")
@@ -967,19 +672,21 @@ def main(argv=None):
     started = time.monotonic()
     out = Path(args.out)
     try:
-        # Remove the last run's JSON, so a failed run leaves none
-        out.unlink(missing_ok=True)
+        # Make the report's folder and remove the last run's JSON, so a failed run leaves none
+        try:
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.unlink(missing_ok=True)
+        except OSError as error:
+            raise EnergyError(f"{out}: cannot write the report ({error.strerror or error})") from None
         report = {"run": shlex.join(sys.argv if argv is None else ["studies/baseline_energy.py", *argv])}
         report["results"] = display(args.results)
         report.update(measure(args.results, args.vectors, args.run_dir))
-
-        # Write the JSON whole
-        out.parent.mkdir(parents=True, exist_ok=True)
-        staged = out.with_name(out.name + ".part")
-        staged.write_text(json.dumps(report, indent=2) + "\n")
-        staged.replace(out)
-    except (EnergyError, OSError) as error:
+        write_report(out, report)
+    except (EnergyError, NetlistError, SpiceError) as error:
         print(f"energy: FAIL: {error}", file=sys.stderr, flush=True)
+        return 1
+    except OSError as error:
+        print(f"energy: FAIL: {error.filename}: {error.strerror or error}", file=sys.stderr, flush=True)
         return 1
     log(f"wrote {args.out} in {time.monotonic() - started:.1f} s")
     return 0

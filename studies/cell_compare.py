@@ -17,20 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from liberty.parser import LibertyParserError, parse_liberty  # noqa: E402
-
 from knit_slice.characterise import settings as settings_file  # noqa: E402
-from knit_slice.characterise.datasheet import (  # noqa: E402
-    DatasheetError, Library, interpolate, read_library, read_table, text,
+from knit_slice.characterise.datasheet import DatasheetError, read_library  # noqa: E402
+from knit_slice.characterise.lookup import (  # noqa: E402
+    liberty_slew, pin_capacitance, read_kit_library, table_value,
 )
-from knit_slice.characterise.decks import Netlist  # noqa: E402
 from knit_slice.spice.corners import locked_corners  # noqa: E402
 from knit_slice.spice.deck import (  # noqa: E402
-    DELAY_FRACTION, SLEW_FRACTIONS, charge_measure, deck, level, ramp,
+    SLEW_FRACTIONS, charge_measures, deck, delay_measure, level_measure, ramp, slew_measure, supply_lines,
 )
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
 from knit_slice.spice.run import run_decks  # noqa: E402
+from knit_slice.spice.subcircuit import read_subcircuit  # noqa: E402
 
 SIGNOFF_CONFIG = "signoff/knit_slice.toml"
 OUT = Path("build") / "compare" / "cells.json"
@@ -41,8 +40,8 @@ CORNERS = {"typ": "typ_1p20V_27C", "slow_m40c": "slow_1p08V_m40C", "slow_125c": 
 TYPICAL = "typ"
 
 # Kit and project views, relative to the kit folder and the project root
-KIT_LIBERTY = Path("libs.ref") / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_LIBRARY = "sg13g2_stdcell_typ_1p20V_25C"
+KIT_CORNER = "typ_1p20V_25C"
+KIT_LIBERTY = Path("libs.ref") / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{KIT_CORNER}.lib"
 KIT_LEF = Path("libs.ref") / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 OUR_LIBERTY = Path("lib") / "knit_slice_typ_1p20V_27C.lib"
 OUR_CORNER = "typ_1p20V_27C"
@@ -214,54 +213,23 @@ def expected_ports(name):
     return set(NETLISTS[name].cells[name]) | set(SUPPLIES)
 
 
-def read_subcircuit(path, name):
-    """One subcircuit's ports and body lines, read line by line with continuations joined."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: the extracted netlist of {name} cannot be read ({error})") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    words = [line.split() for line in lines]
-    opening = [index for index, items in enumerate(words) if items and items[0].lower() == ".subckt"]
-    if not opening:
-        raise StudyError(f"{path}: no .subckt line, so this is not an extracted netlist")
-    named = [index for index in opening if len(words[index]) > 1 and words[index][1] == name]
-    if len(named) != 1:
-        raise StudyError(f"{path}: {len(named)} subcircuits named {name}; the netlist holds one")
-
-    # Find the .ends that closes it, before any other .subckt
-    start = named[0]
-    close = next((index for index in range(start + 1, len(words))
-                  if words[index] and words[index][0].lower() in (".ends", ".subckt")), None)
-    if close is None or words[close][0].lower() != ".ends":
-        raise StudyError(f"{path}: the subcircuit {name} has no .ends")
-    ports = words[start][2:]
-    if any("=" in port for port in ports):
-        raise StudyError(f"{path}: the .subckt line of {name} carries parameters, which the bench does not set")
-    body = [items for items in words[start + 1:close] if items and not items[0].startswith("*")]
-    return Netlist(name, ports, path.resolve()), body
-
-
 def read_netlists(folder):
-    """Each extracted netlist, with its ports held to the bench and at least one device."""
+    """Each extracted netlist, with its ports held to the bench and at least one transistor."""
     netlists = {}
     for name in [*KS.names, *KIT.names, DRIVER]:
         path = Path(folder) / f"{name}.spice"
         if not path.is_file():
             raise StudyError(f"{path}: the extracted netlist of {name} was not written")
-        netlist, body = read_subcircuit(path, name)
+        try:
+            netlist = read_subcircuit(path.resolve(), name)
+        except SpiceError as error:
+            raise StudyError(str(error)) from None
         ports, expected = set(netlist.ports), expected_ports(name)
         if ports != expected or len(netlist.ports) != len(ports):
             raise StudyError(f"{path}: {name} has ports {' '.join(netlist.ports)}, "
                              f"not {' '.join(sorted(expected))}")
-        if not any(items[0][:1].lower() in ("x", "m") for items in body):
-            raise StudyError(f"{path}: {name} holds no devices")
+        if not netlist.transistors:
+            raise StudyError(f"{path}: {name} holds no transistors")
         netlists[name] = netlist
     return netlists
 
@@ -278,35 +246,9 @@ def instance(label, netlist, nets):
 SOURCES = {"drive": "v_drive", "cell": "v_cell", "load": "v_load"}
 
 
-def supply_lines(vdd):
-    return [f"{source} {node} 0 {vdd:g}" for node, source in SOURCES.items()]
-
-
 def energy_measures():
     start, stop = energy_window()
-    return [charge_measure(f"{node}_charge", source, start * NS, stop * NS) for node, source in SOURCES.items()]
-
-
-def crossing(node, fraction, edge, after, vdd):
-    return f"v({node}) val={level(vdd, fraction)} {edge}=1 td={after * NS:.6g}"
-
-
-def delay_statement(name, trig, trig_edge, targ, targ_edge, after, vdd):
-    return (f".meas tran {name} trig {crossing(trig, DELAY_FRACTION, trig_edge, after, vdd)}"
-            f" targ {crossing(targ, DELAY_FRACTION, targ_edge, after, vdd)}")
-
-
-def slew_statement(name, node, edge, after, vdd):
-    low, high = SLEW_FRACTIONS
-    start, end = (low, high) if edge == "rise" else (high, low)
-    return (f".meas tran {name} trig {crossing(node, start, edge, after, vdd)}"
-            f" targ {crossing(node, end, edge, after, vdd)}")
-
-
-def level_statement(name, node, value, at, vdd):
-    """The output's distance from the wrong rail, which is near the supply once it has settled."""
-    expression = f"v({node})" if value else f"{vdd:g}-v({node})"
-    return f".meas tran {name} find par('{expression}') at={at * NS:.6g}"
+    return charge_measures(SOURCES, start * NS, stop * NS)
 
 
 def measure_name(event, what, output=None):
@@ -317,20 +259,21 @@ def bench_measures(contender, vdd):
     measures = []
     for event in events():
         pin_node = contender.rails[event.pin][0][0]
-        measures.append(slew_statement(measure_name(event, "in_slew"), pin_node, event.edge, event.time, vdd))
-        settled_at = event.time + SPACING - LEVEL_BEFORE
+        after = event.time * NS
+        measures.append(slew_measure(measure_name(event, "in_slew"), pin_node, event.edge, vdd, after))
+        settled_at = (event.time + SPACING - LEVEL_BEFORE) * NS
         for output in contender.outputs:
-            before, after = logic(output.function, event.before), logic(output.function, event.after)
-            if before == after:
-                raise StudyError(f"event {event.index} leaves {output.cell} {output.pin} at {after}")
-            edge = "rise" if after else "fall"
+            before, final = logic(output.function, event.before), logic(output.function, event.after)
+            if before == final:
+                raise StudyError(f"event {event.index} leaves {output.cell} {output.pin} at {final}")
+            edge = "rise" if final else "fall"
             measures += [
-                delay_statement(measure_name(event, "delay", output), pin_node, event.edge, output.node, edge,
-                                event.time, vdd),
-                delay_statement(measure_name(event, "stage", output), f"in_{pin_node}", other(event.edge),
-                                output.node, edge, event.time, vdd),
-                slew_statement(measure_name(event, "slew", output), output.node, edge, event.time, vdd),
-                level_statement(measure_name(event, "level", output), output.node, after, settled_at, vdd),
+                delay_measure(measure_name(event, "delay", output), pin_node, event.edge, output.node, edge, vdd,
+                              after=after),
+                delay_measure(measure_name(event, "stage", output), f"in_{pin_node}", other(event.edge),
+                              output.node, edge, vdd, after=after),
+                slew_measure(measure_name(event, "slew", output), output.node, edge, vdd, after),
+                level_measure(measure_name(event, "level", output), output.node, final, settled_at, vdd),
             ]
     return measures + energy_measures()
 
@@ -338,7 +281,7 @@ def bench_measures(contender, vdd):
 def bench_deck(contender, corner, netlists, settings, ideal=()):
     """One contender at one corner, inputs from kit inverters and each output into four kit inverter inputs."""
     vdd = corner.vdd
-    body = [".option method=gear reltol=1e-4", "", *supply_lines(vdd)]
+    body = [".option method=gear reltol=1e-4", "", *supply_lines(vdd, SOURCES)]
     driver = netlists[DRIVER]
 
     # Drive every rail from its own inverter on the drive supply, or from an ideal one for the pins named ideal.
@@ -487,131 +430,13 @@ def areas(root, kit_folder):
 
 # Liberty
 
-def read_kit_library(path, name=KIT_LIBRARY):
-    """The kit's Liberty file, with its units and templates checked, read as the datasheet reads the project's."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: the kit's Liberty file is missing")
+def read_libraries(kit_folder, root):
+    """The kit's typical Liberty file and the project's, each read and checked as the datasheet reads them."""
     try:
-        group = parse_liberty(path.read_text())
-    except (LibertyParserError, UnicodeDecodeError) as problem:
-        raise StudyError(f"{path}: cannot read the Liberty ({' '.join(str(problem).split())})") from None
-    found = group.args[0] if group.group_name == "library" and len(group.args) == 1 else None
-    if found != name:
-        raise StudyError(f"{path}: holds library {found}, not {name}")
-    where = f"{path}: library {name}"
-
-    # Check the units that the bench's figures are compared in
-    if text(library_attribute(group, "time_unit", where)).lower() != "1ns":
-        raise StudyError(f"{where} does not give time in ns")
-    load = library_attribute(group, "capacitive_load_unit", where)
-    if not (isinstance(load, list) and len(load) == 2 and load[0] == 1 and text(load[1]).lower() == "pf"):
-        raise StudyError(f"{where} does not give loads in pF")
-
-    # Collect the table templates
-    templates = {}
-    for template in group.groups:
-        if template.group_name in ("lu_table_template", "power_lut_template"):
-            templates[template.args[0] if template.args else None] = template
-    return Library(name, path, group, number_attribute(group, "nom_voltage", where),
-                   number_attribute(group, "nom_temperature", where), templates)
-
-
-def read_our_library(path, corner=OUR_CORNER):
-    try:
-        return read_library(path, corner)
+        return (read_kit_library(Path(kit_folder) / KIT_LIBERTY, KIT_CORNER),
+                read_library(Path(root) / OUR_LIBERTY, OUR_CORNER))
     except DatasheetError as error:
         raise StudyError(str(error)) from None
-
-
-def library_attribute(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise StudyError(f"{where} gives {key} {len(values)} times, not once")
-    return values[0]
-
-
-def number_attribute(group, key, where):
-    value = library_attribute(group, key, where)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{where} gives {key} as {value!r}, which is not a number")
-    return float(value)
-
-
-def thresholds(library, edge):
-    """The Liberty's slew thresholds for one edge, after checking that it times at 50%, as the bench does."""
-    where = f"{library.path}: library {library.group.args[0]}"
-    group = library.group
-    for kind in ("input", "output"):
-        value = number_attribute(group, f"{kind}_threshold_pct_{edge}", where)
-        if value != 100 * DELAY_FRACTION:
-            raise StudyError(f"{where} times at {value:g}% on {kind} {edge}, not at the bench's "
-                             f"{100 * DELAY_FRACTION:g}%")
-    lower = number_attribute(group, f"slew_lower_threshold_pct_{edge}", where)
-    upper = number_attribute(group, f"slew_upper_threshold_pct_{edge}", where)
-    derate = number_attribute(group, "slew_derate_from_library", where)
-    if not 0 <= lower < upper <= 100 or derate <= 0:
-        raise StudyError(f"{where} has slew thresholds {lower:g}% to {upper:g}% and derate {derate:g}, which "
-                         f"cannot be converted")
-    return lower, upper, derate
-
-
-def liberty_slew(library, measured_slew, edge):
-    """A 20% to 80% slew as the Liberty's index, taking the edge as straight between the thresholds."""
-    lower, upper, derate = thresholds(library, edge)
-    low, high = SLEW_FRACTIONS
-    return measured_slew * (upper - lower) / (100 * (high - low)) / derate
-
-
-def cell_group(library, name):
-    found = library.group.get_groups("cell", name)
-    if len(found) != 1:
-        raise StudyError(f"{library.path}: cell {name} is described {len(found)} times, not once")
-    return found[0]
-
-
-def pin_capacitance(library, cell, pin):
-    where = f"{library.path}: cell {cell} pin {pin}"
-    pins = cell_group(library, cell).get_groups("pin", pin)
-    if len(pins) != 1:
-        raise StudyError(f"{library.path}: cell {cell} has {len(pins)} pins {pin}, not one")
-    return positive(number_attribute(pins[0], "capacitance", where), f"the capacitance of {cell} {pin}", where)
-
-
-def timing_group(library, cell, output, related, when):
-    where = f"{library.path}: cell {cell} pin {output}"
-    pins = cell_group(library, cell).get_groups("pin", output)
-    if len(pins) != 1:
-        raise StudyError(f"{library.path}: cell {cell} has {len(pins)} pins {output}, not one")
-    found = []
-    for group in pins[0].get_groups("timing"):
-        names = text(library_attribute(group, "related_pin", f"{where} timing")).split()
-        conditions = [text(item) for item in group.get_attributes("when")]
-        if names == [related] and conditions == ([when] if when else []):
-            found.append(group)
-    if len(found) != 1:
-        condition = f"when {when}" if when else "without a condition"
-        raise StudyError(f"{where} has {len(found)} timing groups related to {related} {condition}, not one")
-    return found[0], f"{where} timing related to {related}"
-
-
-def liberty_value(library, cell, output, related, when, name, slew, load):
-    """One table of an arc, such as cell_rise, interpolated at the slew and load, both within the table."""
-    group, where = timing_group(library, cell, output, related, when)
-    tables = group.get_groups(name)
-    if len(tables) != 1:
-        raise StudyError(f"{where} has {len(tables)} {name} tables, not one")
-    try:
-        table = read_table(library, tables[0], where)
-    except DatasheetError as error:
-        raise StudyError(str(error)) from None
-    if sorted(table.variables) != ["input_net_transition", "total_output_net_capacitance"]:
-        raise StudyError(f"{table.where} is indexed by {', '.join(table.variables)}, not by slew and load")
-    point = [slew if variable == "input_net_transition" else load for variable in table.variables]
-    try:
-        return positive(interpolate(table.indexes, table.values, point), name, table.where)
-    except ValueError as error:
-        raise StudyError(f"{table.where}: the bench point lies outside the table ({error})") from None
 
 
 def in_band(ratio, band=None):
@@ -633,7 +458,7 @@ def check_arc(point, figures):
 def compare(point, arc, library, load):
     """One bench arc's delay and output slew against the Liberty at the arc's input slew and the load."""
     slew = liberty_slew(library, arc["input_slew_ns"], arc["edge"])
-    tables = {name: liberty_value(library, point.cell, point.output, point.pin, point.when, name, slew, load)
+    tables = {name: table_value(library, point.cell, point.output, point.pin, point.when, name, slew, load)
               for name in (f"cell_{point.edge}", f"cell_{other(point.edge)}", f"{point.edge}_transition")}
     return {
         "arc": arc["arc"], "bench_delay_ns": arc["delay_ns"], "bench_input_slew_ns": arc["input_slew_ns"],
@@ -670,11 +495,14 @@ def check(point, figures, library, load, corner, ideal_figures=None):
 
 def checks(figures, kit_library, our_library, corner, ideal_figures=None):
     """Both check points at the typical corner, each failing the study outside the band."""
-    load = FANOUT * pin_capacitance(kit_library, DRIVER, "A")
     libraries = {"kit": kit_library, "ours": our_library}
     ideal_figures = ideal_figures or {}
-    points = [check(point, figures[point.contender], libraries[point.liberty], load, corner,
-                    ideal_figures.get(point.contender)) for point in CHECKS]
+    try:
+        load = FANOUT * pin_capacitance(kit_library, DRIVER, "A")
+        points = [check(point, figures[point.contender], libraries[point.liberty], load, corner,
+                        ideal_figures.get(point.contender)) for point in CHECKS]
+    except DatasheetError as error:
+        raise StudyError(str(error)) from None
     return {
         "band": list(BAND),
         "load": f"{FANOUT} {DRIVER} A pins at the capacitance of the kit's typical Liberty",
@@ -703,11 +531,29 @@ def core_count():
         return os.cpu_count() or 1
 
 
+def reason(error):
+    return error.strerror or str(error)
+
+
+def clear_out(out, report=log):
+    """Make the JSON's folder and remove an earlier result, so that a failed run leaves none behind."""
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        if out.exists():
+            out.unlink()
+            report(f"removed the earlier {out}")
+    except OSError as error:
+        raise StudyError(f"{out}: cannot write the JSON ({reason(error)})") from None
+
+
 def write_json(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
     staging = path.with_name(path.name + ".partial")
-    staging.write_text(json.dumps(data, indent=2) + "\n")
-    os.replace(staging, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        staging.write_text(json.dumps(data, indent=2) + "\n")
+        os.replace(staging, path)
+    except OSError as error:
+        raise StudyError(f"{path}: cannot write the JSON ({reason(error)})") from None
 
 
 def finish(out, data):
@@ -768,10 +614,8 @@ def study(args, command, report=log):
     out = Path(args.out) if Path(args.out).is_absolute() else root / args.out
     jobs = args.jobs or core_count()
 
-    # Remove an earlier result so that a failed run leaves none behind
-    if out.exists():
-        out.unlink()
-        report(f"removed the earlier {out}")
+    # Clear the way for the JSON before the long runs
+    clear_out(out, report)
 
     # Read the corners, settings, kit, areas and both Liberty files before simulating
     try:
@@ -782,12 +626,15 @@ def study(args, command, report=log):
         raise StudyError(str(error)) from None
     area = areas(root, kit.folder)
     report(f"reading {kit.folder / KIT_LIBERTY} and {OUR_LIBERTY}")
-    kit_library, our_library = read_kit_library(kit.folder / KIT_LIBERTY), read_our_library(root / OUR_LIBERTY)
+    kit_library, our_library = read_libraries(kit.folder, root)
 
     # Extract into this process's run folder
     run_dir = out.parent / f"run{os.getpid()}"
     shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
+    try:
+        run_dir.mkdir(parents=True)
+    except OSError as error:
+        raise StudyError(f"{run_dir}: cannot make the run folder ({reason(error)})") from None
     netlists = extract(root, run_dir, report)
 
     # Build each contender at each corner, and the ideal-input runs at the typical corner
@@ -849,6 +696,9 @@ def main(argv=None):
         study(args, command)
     except StudyError as error:
         print(f"compare: FAIL: {error}", file=sys.stderr, flush=True)
+        return 1
+    except OSError as error:
+        print(f"compare: FAIL: {error.filename}: {reason(error)}", file=sys.stderr, flush=True)
         return 1
     log(f"done in {time.monotonic() - started:.1f} s")
     return 0

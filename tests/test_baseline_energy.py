@@ -1,10 +1,13 @@
 """Tests of the baseline energy study"""
 
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from knit_slice.spice.gate_netlist import read_netlist, read_spef_caps
 from knit_slice.spice.kit import kit_files
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,11 +32,11 @@ def close(value):
 
 @pytest.fixture(scope="module")
 def kit_cells():
-    return energy.read_subckt_ports(kit_files().stdcell)
+    return energy.kit_cells(kit_files().stdcell)
 
 
 def tiny(name="tiny.v"):
-    return energy.read_netlist(CASES / name)
+    return read_netlist(CASES / name)
 
 
 # Power report
@@ -130,21 +133,15 @@ def test_conversion_takes_the_kit_port_order(kit_cells):
     ]
 
 
-def test_conversion_reads_escaped_names_and_buses():
-    print("reading escaped net and instance names and bus bits")
-    netlist = tiny()
-    assert netlist.ports == {"a": "input", "b[1]": "input", "b[0]": "input", "y": "output"}
-    assert [instance.name for instance in netlist.instances] == ["u1/nand", "u2", "u3"]
-    assert netlist.instances[0].pins == {"B": "b[1]", "Y": "mid.net", "A": "a"}
-    assert energy.pin_count(netlist) == 9 + 4
+def test_pin_count_adds_the_ports_to_the_instance_pins():
+    print("counting the pins that read_vcd annotates in the tiny netlist")
+    assert energy.pin_count(tiny()) == 9 + 4
 
 
 def test_conversion_lumps_each_net_capacitance():
-    print("reading the tiny SPEF and writing one capacitor per net")
+    print("writing one capacitor per net of the tiny SPEF, none for the net of 0 pF")
     netlist = tiny()
-    caps = energy.read_spef_caps(CASES / "tiny.spef")
-    assert caps["mid.net"] == close(0.3e-15)
-    assert caps["b[1]"] == close(0.75e-15)
+    caps = read_spef_caps(CASES / "tiny.spef")
     lines = energy.capacitor_lines(netlist, caps, energy.node_map(netlist))
     assert lines == [
         "cnet0 a 0 2e-15",
@@ -158,28 +155,12 @@ def test_conversion_lumps_each_net_capacitance():
 def test_conversion_fails_on_a_net_without_capacitance(tmp_path):
     print("converting with a SPEF that lacks a net and one that has an extra net")
     netlist = tiny()
-    caps = energy.read_spef_caps(CASES / "tiny.spef")
+    caps = read_spef_caps(CASES / "tiny.spef")
     nodes = energy.node_map(netlist)
     with pytest.raises(energy.EnergyError, match="no capacitance for net n2"):
         energy.capacitor_lines(netlist, {net: value for net, value in caps.items() if net != "n2"}, nodes)
     with pytest.raises(energy.EnergyError, match="does not declare"):
         energy.capacitor_lines(netlist, {**caps, "stray": 1e-15}, nodes)
-
-
-def test_spef_reader_fails_when_garbled(tmp_path):
-    print("reading a SPEF with a garbled total, one without a unit and an empty one")
-    text = (CASES / "tiny.spef").read_text()
-    cases = {
-        "garbled.spef": (text.replace("*D_NET *5 0.0003", "*D_NET *5 0.000x3"), "not a number"),
-        "no_unit.spef": (text.replace("*C_UNIT 1 PF\n", ""), "before \\*C_UNIT"),
-        "unmapped.spef": (text.replace("*D_NET *6 0", "*D_NET *9 0"), "not in the name map"),
-        "empty.spef": ("", "no \\*D_NET"),
-    }
-    for name, (content, message) in cases.items():
-        path = tmp_path / name
-        path.write_text(content)
-        with pytest.raises(energy.EnergyError, match=message):
-            energy.read_spef_caps(path)
 
 
 def test_conversion_fails_on_an_unknown_cell(kit_cells):
@@ -205,18 +186,6 @@ def test_conversion_fails_on_names_that_differ_in_case():
         energy.node_map(tiny("tiny_case_clash.v"))
 
 
-@pytest.mark.parametrize("name, message", [
-    ("tiny_unconnected.v", "pin Y of instance u2 is unconnected"),
-    ("tiny_constant.v", "tied to \"1'b0\", which is not read"),
-    ("tiny_assign.v", "assign statements are not supported"),
-    ("tiny_missing.v", "the netlist is missing"),
-])
-def test_netlist_reader_fails(name, message):
-    print(f"reading the netlist case {name}")
-    with pytest.raises(energy.EnergyError, match=message):
-        energy.read_netlist(CASES / name)
-
-
 def test_conversion_ties_physical_cells_to_the_multiplier_supply(kit_cells):
     print("converting a filler, a decap and an antenna diode")
     netlist = tiny("tiny_physical.v")
@@ -231,12 +200,18 @@ def test_conversion_ties_physical_cells_to_the_multiplier_supply(kit_cells):
     assert energy.DIODES not in energy.model_lines(tiny())
 
 
-def test_subckt_reader_joins_continued_lines():
-    print("reading .subckt port order with a continued line and parameters")
-    assert energy.read_subckt_ports(CASES / "ports.spice") == {
-        "cell_long": ["Z", "A", "B", "C", "VDD", "VSS"],
-        "cell_param": ["Y", "A", "VDD", "VSS"],
-    }
+def test_kit_cells_are_read_with_the_fillers_empty(kit_cells):
+    print("reading the kit's cell netlist, where only the fillers hold no devices")
+    assert kit_cells["sg13g2_a21oi_1"].ports == ["Y", "A1", "A2", "B1", "VDD", "VSS"]
+    assert [name for name, cell in kit_cells.items() if not cell.devices] == list(energy.FILLERS)
+
+
+def test_kit_cells_fail_on_a_missing_or_garbled_netlist(tmp_path):
+    print("reading a kit cell netlist that is not there and one whose cell carries parameters")
+    with pytest.raises(energy.EnergyError, match="the kit cell netlist cannot be read"):
+        energy.kit_cells(tmp_path / "nothere.spice")
+    with pytest.raises(energy.EnergyError, match="the .subckt line of cell_param carries parameters"):
+        energy.kit_cells(CASES / "ports.spice")
 
 
 def test_multiplier_ports_are_checked():
@@ -254,6 +229,30 @@ def test_driver_source_steps_to_each_complement():
     assert energy.driver_source([1, 1], 1.2, lead=1e-9, period=5e-9) == "pwl(0 0)"
 
 
+def buffer_multiplier(tmp_path):
+    """A netlist with the multiplier's ports, each product bit buffered from one operand bit."""
+    lines = ["module kit_mult8 (a, b, p);", " input [7:0] a;", " input [7:0] b;", " output [15:0] p;"]
+    lines += [f" sg13g2_buf_1 u{index} (.A({'a' if index < 8 else 'b'}[{index % 8}]), .X(p[{index}]));"
+              for index in range(16)]
+    path = tmp_path / "kit_mult8.v"
+    path.write_text("\n".join([*lines, "endmodule", ""]))
+    return read_netlist(path)
+
+
+def test_bench_deck_lets_every_measurement_take_either_sign(tmp_path, kit_cells):
+    print("writing the ngspice deck of a buffer netlist with the multiplier's ports for two vectors")
+    netlist = buffer_multiplier(tmp_path)
+    caps = {net: 1e-15 for net in netlist.nets}
+    spice_deck = energy.bench_deck(netlist, kit_cells, caps, [(1, 2), (-128, 127)])
+    assert len(spice_deck.measures) == 1 + 2 * 16
+    assert spice_deck.any_sign == frozenset(spice_deck.measures)
+    lines = spice_deck.text.splitlines()
+    assert lines[lines.index("* Supplies") + 1:lines.index("* Supplies") + 4] == [
+        "vmult vmult 0 1.2", "vdd vdd 0 1.2", "vss vss 0 0"]
+    assert ".meas tran supply_charge integ i(vmult) from=5e-10 to=1.05e-08" in lines
+    assert ".meas tran out_1_15 find v(p_15_) at=1.049e-08" in lines
+
+
 def test_spice_products_need_settled_levels():
     print("checking output levels at and just past the settled limits")
     pairs = [(-1, 1)]
@@ -266,20 +265,6 @@ def test_spice_products_need_settled_levels():
         energy.check_spice_products({**ones, "out_0_3": 0.12}, pairs, 1.2)
     with pytest.raises(energy.EnergyError, match="not settled"):
         energy.check_spice_products({**ones, "out_0_3": 0.1201}, pairs, 1.2)
-
-
-def test_measure_parser_fails_on_a_missing_or_unparsed_value():
-    print("reading an ngspice measurement section with a missing and a garbled value")
-    section = "  Measurements for Transient Analysis\n\n{}\n\nTotal analysis time (seconds) = 1\n"
-    good = section.format("supply_charge = -2.5e-11 from= 5e-10 to= 4e-08\nout_0_0 = 1.2e+00")
-    values = energy.parse_values(good, "", ["supply_charge", "out_0_0"], "case")
-    assert values == {"supply_charge": -2.5e-11, "out_0_0": 1.2}
-    with pytest.raises(energy.EnergyError, match="measurement missing: out_0_0"):
-        energy.parse_values(section.format("supply_charge = -2.5e-11"), "", ["supply_charge", "out_0_0"], "case")
-    with pytest.raises(energy.EnergyError, match="unparsed line"):
-        energy.parse_values(section.format("supply_charge is -2.5e-11"), "", ["supply_charge"], "case")
-    with pytest.raises(energy.EnergyError, match="ngspice reported"):
-        energy.parse_values(good, "Error: no such vector", ["supply_charge", "out_0_0"], "case")
 
 
 # Gate-level simulation output
@@ -322,18 +307,6 @@ def test_vcd_span_reads_first_and_last_time(tmp_path):
         energy.vcd_span(path)
 
 
-def test_ifnone_edge_paths_are_dropped():
-    print("dropping ifnone edge paths from a specify block and keeping the rest")
-    block = (
-        "if ((B == 1'b0))\n\t\t\t(posedge A => (X : A)) = (0.0,0.0);\n"
-        "\t\tifnone \n\t\t\t(negedge A => (X:A)) = (0.0,0.0);\n"
-        "\t\t(A => Y) = (0.0,0.0);\n"
-    )
-    text, dropped = energy.IFNONE_EDGE.subn("", block)
-    assert dropped == 1
-    assert "ifnone" not in text and "posedge A" in text and "(A => Y)" in text
-
-
 # Figures
 
 def test_ratio_band_edges():
@@ -362,3 +335,35 @@ def test_window_and_samples_follow_the_lead():
     assert energy.window(3, 0.5e-9, 5e-9) == (0.5e-9, pytest.approx(15.5e-9, rel=1e-12, abs=0))
     assert energy.sample_time(0, 0.5e-9, 5e-9) == pytest.approx(5.49e-9, rel=1e-12, abs=0)
     assert energy.sample_time(2, 0.5e-9, 5e-9) == pytest.approx(15.49e-9, rel=1e-12, abs=0)
+
+
+# Run folder and report
+
+def test_run_folder_is_made_afresh_by_its_full_path(tmp_path, monkeypatch):
+    print("making a relative run folder that holds a file from an earlier run")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "old.log").write_text("earlier\n")
+    folder = energy.empty_folder("run", "run folder")
+    assert folder == tmp_path / "run" and folder.is_absolute()
+    assert list(folder.iterdir()) == []
+
+
+def test_run_folder_under_a_file_fails_in_one_line(tmp_path):
+    print("making a run folder under a regular file")
+    (tmp_path / "file").write_text("not a folder\n")
+    with pytest.raises(energy.EnergyError) as caught:
+        energy.empty_folder(tmp_path / "file" / "run", "run folder")
+    assert str(caught.value) == f"{tmp_path / 'file' / 'run'}: cannot make the run folder (Not a directory)"
+
+
+def test_a_failed_write_ends_in_one_line(tmp_path):
+    print("the study with --out under a regular file, run as a script")
+    (tmp_path / "file").write_text("not a folder\n")
+    out = tmp_path / "file" / "baseline" / "energy.json"
+    command = [sys.executable, str(ROOT / "studies" / "baseline_energy.py"), "--results", str(tmp_path),
+               "--out", str(out), "--run-dir", str(tmp_path / "run")]
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert process.returncode == 1
+    assert process.stderr == f"energy: FAIL: {out}: cannot write the report (Not a directory)\n"
+    assert not (tmp_path / "run").exists()

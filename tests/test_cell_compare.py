@@ -3,13 +3,17 @@
 import importlib.util
 import json
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from knit_slice.characterise import settings as settings_file
+from knit_slice.characterise.datasheet import read_library
+from knit_slice.characterise.lookup import read_kit_library
 from knit_slice.spice.corners import Corner
-from knit_slice.spice.deck import deck, ramp
+from knit_slice.spice.deck import deck, ramp, supply_lines
 from knit_slice.spice.kit import kit_files
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,8 +85,9 @@ def netlist_folder(tmp_path, name=None, case=None):
     return folder
 
 
-def libraries():
-    return study.read_kit_library(LIBERTY / "kit_typ.lib"), study.read_our_library(LIBERTY / "ours_typ.lib")
+def libraries(kit="kit_typ.lib"):
+    return (read_kit_library(LIBERTY / kit, study.KIT_CORNER),
+            read_library(LIBERTY / "ours_typ.lib", study.OUR_CORNER))
 
 
 def stand_in_result(tmp_path):
@@ -226,48 +231,21 @@ def test_the_slowest_side_state_is_checked_when_the_liberty_names_none():
         assert ours["ratio"] == close(1.2)
 
 
-def test_slew_is_converted_to_the_liberty_thresholds():
-    print("a 60 ps 20-80% slew against 10-90% thresholds with a derate of 0.5")
-    library = study.read_kit_library(LIBERTY / "kit_thresholds_10_90.lib")
-    assert study.liberty_slew(library, 0.06, "rise") == close(0.06 * 80 / 60 / 0.5)
+def test_a_liberty_timed_off_50_percent_fails_the_check(tmp_path):
+    print("both check points against a kit Liberty whose rising delays start at 40% of the input")
+    path = tmp_path / "kit_typ.lib"
+    path.write_text((LIBERTY / "kit_typ.lib").read_text().replace("input_threshold_pct_rise : 50",
+                                                                     "input_threshold_pct_rise : 40"))
+    kit_library = read_kit_library(path, study.KIT_CORNER)
+    _, our_library = libraries()
+    with pytest.raises(study.StudyError, match="times at 40% on input rise"):
+        study.checks(stand_in_figures(), kit_library, our_library, TYPICAL)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("nothere.lib", "missing"),
-    ("kit_garbled.lib", "cannot read"),
-    ("kit_other_library.lib", "holds library nokit"),
-])
-def test_a_missing_or_garbled_kit_liberty_fails(case, message):
-    print(f"reading the kit Liberty case {case}")
-    with pytest.raises(study.StudyError, match=message):
-        study.read_kit_library(LIBERTY / case)
-
-
-def test_a_missing_project_liberty_fails():
-    print("reading a project Liberty that is not there")
-    with pytest.raises(study.StudyError, match="missing"):
-        study.read_our_library(LIBERTY / "nothere.lib")
-
-
-def test_a_liberty_timed_off_50_percent_fails():
-    print("a Liberty whose delays start at 40% of the input")
-    library = study.read_kit_library(LIBERTY / "kit_input_at_40.lib")
-    with pytest.raises(study.StudyError, match="40%"):
-        study.liberty_slew(library, 0.06, "rise")
-
-
-def test_a_liberty_without_the_checked_arc_fails():
-    print("the kit check point against a Liberty with no such condition")
-    library, _ = libraries()
-    with pytest.raises(study.StudyError, match="0 timing groups"):
-        study.liberty_value(library, "sg13g2_xor2_1", "X", "B", "A", "cell_fall", 0.06, 0.0125)
-
-
-def test_a_bench_point_off_the_table_fails():
-    print("a bench slew past the stand-in table")
-    library, _ = libraries()
-    with pytest.raises(study.StudyError, match="outside the table"):
-        study.liberty_value(library, "sg13g2_xor2_1", "X", "A", "B", "cell_fall", 0.2, 0.0125)
+def test_a_missing_kit_liberty_fails_the_study(tmp_path):
+    print("reading the Liberty files from a kit folder that holds none")
+    with pytest.raises(study.StudyError, match="the Liberty file of corner typ_1p20V_25C is missing"):
+        study.read_libraries(tmp_path / "nokit", ROOT)
 
 
 # Netlists and areas
@@ -292,7 +270,7 @@ def test_ports_continued_on_a_second_line_are_read(tmp_path):
     ("ks_xor2_1", "two_subckts.spice", "2 subcircuits"),
     ("sg13g2_inv_1", "parameters.spice", "carries parameters"),
     ("sg13g2_xor2_1", "missing_port.spice", "has ports X A VDD VSS"),
-    ("sg13g2_inv_1", "no_devices.spice", "holds no devices"),
+    ("sg13g2_inv_1", "no_devices.spice", "holds no transistors"),
 ])
 def test_a_missing_or_garbled_netlist_fails(tmp_path, name, case, message):
     print(f"reading the netlists with {name} {'left out' if case is None else 'from ' + case}")
@@ -357,7 +335,7 @@ def stand_in_deck(capacitances, extra=()):
     """Each supply charges its own capacitor through an ideal switch on every rising control edge."""
     vdd = TYPICAL.vdd
     times = [event.time * study.NS for event in study.events()]
-    body = [*study.supply_lines(vdd), f"v_control control 0 {ramp(vdd, True, times, 50e-12)}"]
+    body = [*supply_lines(vdd, study.SOURCES), f"v_control control 0 {ramp(vdd, True, times, 50e-12)}"]
 
     # Switch through 10 kohm, since a faster step than the 5 ps time step loses a few percent of the charge
     body += [".model up sw vt=0.8 vh=0 ron=10k roff=1e12", ".model down sw vt=-0.4 vh=0 ron=10k roff=1e12"]
@@ -427,3 +405,13 @@ def test_a_run_without_signoff_fails_and_leaves_no_json(tmp_path, monkeypatch, c
     assert study.main(["--out", str(out), "--jobs", "1"]) == 1
     assert "signoff is not on PATH" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_a_failed_write_ends_in_one_line(tmp_path):
+    print("the study with --out under a regular file, run as a script")
+    (tmp_path / "file").write_text("not a folder\n")
+    out = tmp_path / "file" / "compare" / "cells.json"
+    process = subprocess.run([sys.executable, str(ROOT / "studies" / "cell_compare.py"), "--out", str(out)],
+                             cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert process.returncode == 1
+    assert process.stderr == f"compare: FAIL: {out}: cannot write the JSON (Not a directory)\n"

@@ -72,6 +72,22 @@ def test_check_fails_without_icarus(tmp_path):
     assert result.stderr == "check_netlist: iverilog is not on PATH\n"
 
 
+def test_a_run_folder_under_a_file_fails_in_one_line(tmp_path):
+    print("checking the good netlist with its run folder under a regular file")
+    (tmp_path / "file").write_text("not a folder\n")
+    run = tmp_path / "file" / "run"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(CASES / "good.v"), "--run", str(run)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stderr == f"check_netlist: {run}: cannot make the run folder (Not a directory)\n"
+
+
+def test_the_check_imports_nothing_from_the_studies():
+    print("reading the imports of flow/block/check_netlist.py")
+    imports = [line for line in SCRIPT.read_text().splitlines() if line.startswith(("import ", "from "))]
+    assert imports and not [line for line in imports if "studies" in line]
+
+
 def test_check_fails_without_the_kit(tmp_path):
     print("checking the good netlist with PDK_ROOT naming no kit")
     result = run_check(CASES / "good.v", tmp_path, PDK_ROOT=str(tmp_path / "nokit"))

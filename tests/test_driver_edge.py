@@ -146,7 +146,7 @@ def test_a_missing_driver_netlist_fails(tmp_path):
 def test_a_driver_with_other_ports_fails(tmp_path):
     print("reading a driver netlist with a port B")
     path = tmp_path / "sg13g2_inv_1.spice"
-    path.write_text(".subckt sg13g2_inv_1 Y A B VDD VSS\n.ends sg13g2_inv_1\n")
+    path.write_text(".subckt sg13g2_inv_1 Y A B VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n")
     with pytest.raises(edge.EdgeError, match="has ports Y A B VDD VSS, not A, VDD, VSS, Y"):
         edge.driver_netlist(path)
 
@@ -154,7 +154,7 @@ def test_a_driver_with_other_ports_fails(tmp_path):
 def test_every_inverter_of_the_chain_is_loaded_by_the_fanout(tmp_path):
     print("the deck of a fanout-2 chain loaded to a depth of 1")
     path = tmp_path / "sg13g2_inv_1.spice"
-    path.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends sg13g2_inv_1\n")
+    path.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n")
     netlist = edge.driver_netlist(path)
     text = edge.edge_deck(edge.Case(0.1, 2, 1), netlist).text
     inputs = [line.split()[2] for line in text.splitlines() if line.startswith("x_")]

@@ -12,7 +12,8 @@ from knit_slice.layout import kit as layout_kit
 from knit_slice.spice import corners, run
 from knit_slice.spice.corners import Corner, locked_corners
 from knit_slice.spice.deck import (
-    Deck, cell_subcircuit, charge_measure, deck, delay_measure, ramp, slew_measure, supplies,
+    Deck, average_current_measure, cell_subcircuit, charge_measure, charge_measures, crossing, deck, delay_measure,
+    level_measure, ramp, slew_measure, supplies, supply_lines, value_measure,
 )
 from knit_slice.spice.errors import SpiceError
 from knit_slice.spice.hand import LowPass, hand_check, hand_deck, ramp_rc_delay
@@ -99,7 +100,8 @@ def test_spice_imports_without_the_kit(tmp_path):
     print("importing every spice module with PDK_ROOT at an empty folder and HOME empty")
     script = (
         "import knit_slice.spice.corners, knit_slice.spice.deck, knit_slice.spice.hand,"
-        " knit_slice.spice.kit, knit_slice.spice.measures, knit_slice.spice.run"
+        " knit_slice.spice.kit, knit_slice.spice.measures, knit_slice.spice.run,"
+        " knit_slice.spice.subcircuit, knit_slice.spice.gate_netlist"
     )
     environment = {"PDK_ROOT": str(tmp_path), "HOME": str(tmp_path), "PATH": "/usr/bin:/bin"}
     process = subprocess.run(
@@ -191,6 +193,22 @@ def test_parser_takes_any_sign_for_named_measurements():
             parse_measures(stdout, "", ["y_rise_light", "y_rise_heavy", "hand_charge"], "test",
                            any_sign={"y_rise_heavy"})
 
+
+def test_parser_takes_levels_of_any_sign_and_still_fails_on_a_missing_or_unparsed_value():
+    print("reading output levels named as any sign, then a section with a missing and a garbled value")
+    section = "  Measurements for Transient Analysis\n\n{}\n\nTotal analysis time (seconds) = 1\n"
+    expected = ["supply_charge", "out_0_0"]
+    good = section.format("supply_charge = -2.5e-11 from= 5e-10 to= 4e-08\nout_0_0 = -1.2e-03")
+    assert parse_measures(good, "", expected, "case", set(expected)) == {"supply_charge": -2.5e-11,
+                                                                        "out_0_0": -1.2e-03}
+    with pytest.raises(SpiceError, match="measurement missing: out_0_0"):
+        parse_measures(section.format("supply_charge = -2.5e-11"), "", expected, "case", set(expected))
+    with pytest.raises(SpiceError, match="unparsed line"):
+        parse_measures(section.format("supply_charge is -2.5e-11"), "", ["supply_charge"], "case", {"supply_charge"})
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        parse_measures(good, "Error: no such vector", expected, "case", set(expected))
+
+
 # Deck writer
 
 def test_complementary_ramps_switch_together():
@@ -209,6 +227,36 @@ def test_measure_statements_use_the_kit_thresholds():
     assert slew_measure("s", "y", "rise", 1.0) == ".meas tran s trig v(y) val=0.2 rise=1 targ v(y) val=0.8 rise=1"
     assert slew_measure("s", "y", "fall", 1.0) == ".meas tran s trig v(y) val=0.8 fall=1 targ v(y) val=0.2 fall=1"
     assert charge_measure("q", "va", 2e-10, 1.7e-9) == ".meas tran q integ i(va) from=2e-10 to=1.7e-09"
+
+
+def test_measure_statements_after_a_time_wait_at_both_ends():
+    print("delay, slew and crossing from 1 ns on, the delay's target at 90%")
+    assert crossing("y", "fall", 1.2) == "v(y) val=0.6 fall=1"
+    assert crossing("y", "fall", 1.2, 0.2, 1e-9) == "v(y) val=0.24 fall=1 td=1e-09"
+    assert delay_measure("d", "a", "rise", "y", "fall", 1.2, 0.9, after=1e-9) == (
+        ".meas tran d trig v(a) val=0.6 rise=1 td=1e-09 targ v(y) val=1.08 fall=1 td=1e-09")
+    assert slew_measure("s", "y", "fall", 1.0, 2.5e-9) == (
+        ".meas tran s trig v(y) val=0.8 fall=1 td=2.5e-09 targ v(y) val=0.2 fall=1 td=2.5e-09")
+
+
+def test_level_and_value_statements_read_at_a_time():
+    print("an output's distance from the rail it left, high and low, and a plain value")
+    assert level_measure("h", "y", 1, 2.99e-9, 1.2) == ".meas tran h find par('v(y)') at=2.99e-09"
+    assert level_measure("l", "y", 0, 2.99e-9, 1.2) == ".meas tran l find par('1.2-v(y)') at=2.99e-09"
+    assert value_measure("o", "v(p_3_)", 5.49e-9) == ".meas tran o find v(p_3_) at=5.49e-09"
+
+
+def test_supply_lines_and_their_charges_follow_the_source_order():
+    print("three supplies at 1.08 V and their charges over a window, and the plain pair of supplies")
+    sources = {"drive": "v_drive", "cell": "v_cell", "load": "v_load"}
+    assert supply_lines(1.08, sources) == ["v_drive drive 0 1.08", "v_cell cell 0 1.08", "v_load load 0 1.08"]
+    assert charge_measures(sources, 5e-10, 1.7e-8) == [
+        ".meas tran drive_charge integ i(v_drive) from=5e-10 to=1.7e-08",
+        ".meas tran cell_charge integ i(v_cell) from=5e-10 to=1.7e-08",
+        ".meas tran load_charge integ i(v_load) from=5e-10 to=1.7e-08",
+    ]
+    assert supplies(SLOW) == ["vdd vdd 0 1.08", "vss vss 0 0"]
+    assert average_current_measure("q", "vdd0", 0.0, 1e-9) == ".meas tran q avg i(vdd0) from=0 to=1e-09"
 
 
 def test_deck_loads_models_and_one_thread():

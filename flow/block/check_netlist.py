@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 
 from knit_slice.characterise.expression import Expression, ExpressionError  # noqa: E402
 from knit_slice.layout.kit import KitError, pdk_root  # noqa: E402
-from studies.baseline_energy import EnergyError, icarus_models, read_netlist  # noqa: E402
+from knit_slice.spice.gate_netlist import NetlistError, icarus_models, read_netlist  # noqa: E402
 
 NETLIST = ROOT / "build" / "flow" / "block" / "results" / "ihp-sg13g2" / "block" / "base" / "6_final.v"
 RUN_DIR = ROOT / "build" / "flow" / "block" / "netlist_check"
@@ -263,7 +263,10 @@ def check(netlist_path, run_dir):
     log(f"{len(netlist.instances)} instances, {len(checked)} of them library cells with a legal expression")
 
     # Write the testbench and the kit models
-    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        run_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise CheckError(f"{run_dir}: cannot make the run folder ({error.strerror or error})") from None
     try:
         kit = pdk_root()
     except KitError as error:
@@ -289,8 +292,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         check(arguments.netlist, arguments.run)
-    except (CheckError, EnergyError) as error:
+    except (CheckError, NetlistError) as error:
         print(f"check_netlist: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"check_netlist: {error.filename}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 

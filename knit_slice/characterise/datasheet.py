@@ -158,8 +158,9 @@ def scalar(group, key, where, required=True):
     return float(value)
 
 
-def read_library(path, corner, content=None):
-    """One corner's Liberty file, or the text about to be written there, with its units and templates checked."""
+def read_library(path, corner, content=None, library=None):
+    """One corner's Liberty file, or the text about to be written there, with its units and templates checked.
+    The library is the project's unless another, such as the kit's, is named."""
     path = Path(path)
     if content is None and not path.is_file():
         raise DatasheetError(f"{path}: the Liberty file of corner {corner} is missing")
@@ -167,7 +168,7 @@ def read_library(path, corner, content=None):
         group = parse_liberty(path.read_text() if content is None else content)
     except (LibertyParserError, UnicodeDecodeError) as problem:
         raise DatasheetError(f"{path}: cannot read the Liberty ({' '.join(str(problem).split())})") from None
-    expected = f"{LIBRARY}_{corner}"
+    expected = library or f"{LIBRARY}_{corner}"
     name = group.args[0] if group.group_name == "library" and len(group.args) == 1 else None
     if name != expected:
         raise DatasheetError(f"{path}: holds library {name}, not {expected}, the library of corner {corner}")

@@ -1,15 +1,13 @@
 """Characterisation decks"""
 
-import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from ..spice import deck as spice_deck
 from ..spice.errors import SpiceError
+from ..spice.subcircuit import read_subcircuit
 
 NS = 1e-9
 PF = 1e-12
-SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+[^\s=]+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 def measure_name(label, kind):
@@ -48,33 +46,9 @@ class Copy:
         return self.measure(f"{output}_slew")
 
 
-@dataclass
-class Netlist:
-    name: str
-    ports: list
-    path: Path
-
-
 def read_netlist(path, name):
     """An extracted netlist's subcircuit and its ports, in order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpiceError(f"{path}: the extracted netlist of {name} cannot be read ({error.strerror})") from None
-    found = [match for match in SUBCKT.finditer(text)]
-    if not found:
-        raise SpiceError(f"{path}: no .subckt line, so this is not an extracted netlist")
-    named = [match for match in found if match.group(1) == name]
-    if len(named) != 1:
-        raise SpiceError(f"{path}: {len(named)} subcircuits named {name}; the netlist holds one")
-
-    # Find the .ends that closes this subcircuit, before any other .subckt
-    rest = text[named[0].end():]
-    close = re.search(r"^\s*\.(ends|subckt)\b", rest, re.IGNORECASE | re.MULTILINE)
-    if not close or close.group(1).lower() != "ends":
-        raise SpiceError(f"{path}: the subcircuit {name} has no .ends")
-    return Netlist(name, named[0].group(2).split(), path)
+    return read_subcircuit(path, name)
 
 
 def node(index, pin):
@@ -147,12 +121,11 @@ def copy_measures(index, item, vdd, settings):
     # Take the supply's charge over the run and its static current before the edge
     measures.append(spice_deck.charge_measure(item.measure("supply_charge"), supply(index), 0.0, stop))
     window = (0.0, start / 2) if item.pin else (0.0, stop)
-    measures.append(f".meas tran {item.measure('static_charge')} avg i({supply(index)})"
-                    f" from={window[0]:.6g} to={window[1]:.6g}")
+    measures.append(spice_deck.average_current_measure(item.measure("static_charge"), supply(index), *window))
     if not item.pin:
         for pin in item.state:
-            measures.append(f".meas tran {item.measure(pin + '_static_charge')} avg i({source(index, pin)})"
-                            f" from={window[0]:.6g} to={window[1]:.6g}")
+            measures.append(spice_deck.average_current_measure(item.measure(pin + "_static_charge"),
+                                                               source(index, pin), *window))
 
     # Take each listed input's charge over the edge
     for pin in item.charges:

@@ -23,24 +23,46 @@ def level(vdd, fraction=DELAY_FRACTION):
     return f"{fraction * vdd:.6g}"
 
 
-def delay_measure(name, trig, trig_edge, targ, targ_edge, vdd, fraction=DELAY_FRACTION):
-    return (
-        f".meas tran {name} trig v({trig}) val={level(vdd)} {trig_edge}=1"
-        f" targ v({targ}) val={level(vdd, fraction)} {targ_edge}=1"
-    )
+def crossing(node, edge, vdd, fraction=DELAY_FRACTION, after=None):
+    """The first crossing of a share of the supply on one edge, after a time in seconds when one is given."""
+    text = f"v({node}) val={level(vdd, fraction)} {edge}=1"
+    return text if after is None else f"{text} td={after:.6g}"
 
 
-def slew_measure(name, node, edge, vdd):
+def delay_measure(name, trig, trig_edge, targ, targ_edge, vdd, fraction=DELAY_FRACTION, after=None):
+    """From the trigger at the delay threshold to the target at fraction of the supply."""
+    return (f".meas tran {name} trig {crossing(trig, trig_edge, vdd, after=after)}"
+            f" targ {crossing(targ, targ_edge, vdd, fraction, after)}")
+
+
+def slew_measure(name, node, edge, vdd, after=None):
     low, high = SLEW_FRACTIONS
     start, end = (low, high) if edge == "rise" else (high, low)
-    return (
-        f".meas tran {name} trig v({node}) val={level(vdd, start)} {edge}=1"
-        f" targ v({node}) val={level(vdd, end)} {edge}=1"
-    )
+    return (f".meas tran {name} trig {crossing(node, edge, vdd, start, after)}"
+            f" targ {crossing(node, edge, vdd, end, after)}")
+
+
+def value_measure(name, expression, at):
+    return f".meas tran {name} find {expression} at={at:.6g}"
+
+
+def level_measure(name, node, high, at, vdd):
+    """The node's distance from the rail it has left, near the supply once it has settled at the other."""
+    expression = f"v({node})" if high else f"{vdd:g}-v({node})"
+    return value_measure(name, f"par('{expression}')", at)
 
 
 def charge_measure(name, source, start, stop):
     return f".meas tran {name} integ i({source}) from={start:.6g} to={stop:.6g}"
+
+
+def charge_measures(sources, start, stop):
+    """Each supply source's charge over a window, named after its node."""
+    return [charge_measure(f"{node}_charge", source, start, stop) for node, source in sources.items()]
+
+
+def average_current_measure(name, source, start, stop):
+    return f".meas tran {name} avg i({source}) from={start:.6g} to={stop:.6g}"
 
 
 def ramp(vdd, rising, edges, ramp_time):
@@ -53,8 +75,13 @@ def ramp(vdd, rising, edges, ramp_time):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def supply_lines(vdd, sources):
+    """One source per supply node, each at vdd."""
+    return [f"{source} {node} 0 {vdd:g}" for node, source in sources.items()]
+
+
 def supplies(corner):
-    return [f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0"]
+    return [*supply_lines(corner.vdd, {"vdd": "vdd"}), "vss vss 0 0"]
 
 
 def measure_names(name, measures):
