@@ -429,3 +429,73 @@ One review read the changed Characterisation section of the plan and the repair 
      - ``arcs.condition(values, exclude="A_N")`` left out A_N only, so an A_N arc got ``when : "A&!B&B_N"``, which no legal event meets.
      - A complement arc's ``when`` leaves out the whole pair. See L3.
      - ``tests/test_arcs.py::test_complement_case_leaves_out_its_whole_pair``; ``tests/test_characteriser.py::test_complement_arc_takes_the_true_arcs_side_states``
+
+Findings of the second user review
+----------------------------------
+
+``knit-slice char``, the flows and the studies were tried as a new user would try them on main 2b46e1e, with bad inputs, interrupts and two runs at once. Each probe now has a test that passes on the fixed code. P12 was found while the tests of P5 were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - P1
+     - minor
+     - Ctrl-C during ``knit-slice char --corner typ --temp 27,125 --jobs 1 --no-install`` let the queued ngspice run start and finish, a SIGINT to the process alone waited for every run, and both ended in a traceback and left ``build/char/runPID``.
+     - Every ngspice and signoff child runs in a session of its own through ``knit_slice.processes``. The first SIGINT, SIGTERM or SIGHUP becomes an exception in the main thread, which kills every live child, cancels the queued runs, waits for the workers and removes the run folder. The command ends in one line with the status 128 plus the signal. In a probe with the real ngspice the command ended 0.10 s after SIGINT.
+     - ``tests/test_char_command.py::test_a_stop_kills_the_running_run_and_starts_no_queued_one`` with stand-in ngspice and signoff, by SIGINT to the process and to its group
+   * - P2
+     - serious
+     - SIGTERM ended Python at once, and its ngspice kept running with parent 1.
+     - See P1. SIGTERM takes the same path and ends with 143.
+     - ``tests/test_char_command.py::test_a_stop_kills_the_running_run_and_starts_no_queued_one``
+   * - P3
+     - serious
+     - A second run in the same checkout re-extracted into ``build/extracted`` while the first ran, and the first failed to include its netlist.
+     - Each run extracts the named cells into its own run folder with ``signoff extract --to`` and ``--out``. Two concurrent runs of ``knit-slice char ks_xor2_1 --corner typ --temp 27 --jobs 1 --no-install`` both passed, in 31.7 s and 30.5 s.
+     - ``tests/test_char_command.py::test_two_runs_in_one_checkout_extract_and_simulate_apart``
+   * - P4
+     - minor
+     - ``--temp ''`` and ``--corner ''`` ran the locked corners and installed, and ``--corner typ,slow`` installed too.
+     - An empty list or item is refused. Only a run with neither option installs, as the README states.
+     - ``tests/test_char_command.py::test_bad_arguments_are_refused_before_any_work``, ``test_a_run_with_either_option_does_not_install``
+   * - P5
+     - serious
+     - ``--temp 400`` wrote a 400 C Liberty without a word, and ``--temp=-300`` failed after 20 s in ngspice.
+     - A temperature outside the -40 C to 125 C that the kit's model files state is refused before any work. A stretch point of a spec row runs and is labelled in the output and in the Liberty header.
+     - ``tests/test_char_command.py``, cases at -41 C, -40 C, 125 C, 126 C and 150 C
+   * - P6
+     - minor
+     - ``char nokit_cell`` and ``--jobs -2`` failed only after extraction, and ``--jobs 0`` was taken.
+     - Names and the job count are checked before any work.
+     - ``tests/test_char_command.py::test_bad_arguments_are_refused_before_any_work``
+   * - P7
+     - serious
+     - A ``cell.toml`` with ``Y_N = "A ^ B"`` ended in 16 failed measurements, and ``cells build`` took a function that disagreed with the Verilog model.
+     - ``cells build`` and ``knit-slice char`` simulate the Verilog model in Icarus over every legal input state and refuse a function that differs, naming the output and the state.
+     - ``tests/test_build.py::test_a_function_that_differs_from_the_model_is_refused``, ``tests/test_char_command.py::test_a_function_that_differs_from_the_model_stops_char_before_any_work``
+   * - P8
+     - minor
+     - ``studies/comparison.py --out`` into a folder that cannot be made ended in a traceback.
+     - The comparison page, the power check, the review cases, the run folders of ``run_decks`` and the README tables end a failed write in one line.
+     - ``tests/test_failed_writes.py``, ``tests/test_comparison.py::test_a_failed_write_ends_in_one_line``
+   * - P9
+     - minor
+     - ``.ci/run`` exports ``OMP_NUM_THREADS=1``, which ``nproc`` honours, so ``flow/run.sh`` ran OpenROAD on one core.
+     - ``flow/run.sh`` counts the cores without that variable and gives the count to the flow as ``NUM_CORES`` and ``OMP_NUM_THREADS``. ngspice still runs with one thread.
+     - ``tests/test_flow.py::test_driver_gives_the_flow_every_core_it_may_use``
+   * - P11
+     - minor
+     - The README said that two commands were all a user needs and gave three.
+     - The opening names the two commands that take a clone to the verdict, and ``make char`` follows as the step after a change.
+     - ``tests/test_readme.py``
+   * - P12
+     - minor
+     - The README's own example ``knit-slice char --corner typ,slow --temp -40,27,125`` stopped in argparse with "expected one argument", because a value that starts with a minus sign is taken for an option.
+     - The command joins ``--temp`` to such a value before argparse reads it.
+     - ``tests/test_char_command.py::test_a_temperature_list_that_starts_with_a_minus_sign_is_read``

@@ -15,7 +15,9 @@ config=$root/flow/$design/config.mk
 work=$root/build/flow/$design
 results=$work/results/ihp-sg13g2/$design/base
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-cores=$(nproc)
+# Count the cores this process may use. nproc also honours OMP_NUM_THREADS, which CI sets to 1 for ngspice,
+# so ask it without that variable and give the flow's tools the count in its place.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # Check the flow, the tools and the inputs
 [ -f "$config" ] || fail "no configuration at flow/$design/config.mk"
@@ -41,7 +43,7 @@ for step in synth:1_synth.odb floorplan:2_floorplan.odb place:3_place.odb cts:4_
     result=$results/${step#*:}
     start=$(date +%s)
     echo "flow: $design $stage"
-    if ! make -f "$flow_home/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" FLOW_HOME="$flow_home" \
+    if ! OMP_NUM_THREADS=$cores make -f "$flow_home/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" FLOW_HOME="$flow_home" \
             NUM_CORES="$cores" "$stage" >"$work/$stage.out" 2>&1; then
         tail -n 15 "$work/$stage.out" >&2
         fail "$design stage $stage failed after $(( $(date +%s) - start )) s; see ${work#$root/}/$stage.out"

@@ -1,6 +1,7 @@
 """knit-slice command line"""
 
 import argparse
+import re
 import sys
 import time
 
@@ -38,6 +39,7 @@ def committed_specify(root):
 
 
 def cells_build(args):
+    from .characterise import function_check
     from .characterise.characteriser import CharacteriseError
     from .characterise.settings import SettingsError
     from .views.build import BuildError, build, known_cells
@@ -47,7 +49,8 @@ def cells_build(args):
     start = time.monotonic()
     try:
         names = known_cells() if args.all else list(dict.fromkeys(args.names))
-        build(names, install=not args.no_install, verilog=committed_specify(kit.ROOT))
+        build(names, install=not args.no_install, verilog=committed_specify(kit.ROOT),
+              check=function_check.checker(kit.ROOT))
     except (BuildError, kit.KitError, CharacteriseError, SettingsError) as error:
         print(f"knit-slice: error: {error}", file=sys.stderr)
         return 1
@@ -57,6 +60,7 @@ def cells_build(args):
 
 
 def char(args):
+    from . import processes
     from .characterise import library
     from .characterise.characteriser import CharacteriseError
     from .characterise.liberty import LibertyError
@@ -64,14 +68,25 @@ def char(args):
     from .spice.errors import SpiceError
     from .views.build import known_cells
     try:
-        kinds = [item.strip() for item in args.corner.split(",")] if args.corner else None
-        temperatures = library.parse_temperatures(args.temp) if args.temp else None
+        kinds = library.parse_kinds(args.corner) if args.corner is not None else None
+        temperatures = library.parse_temperatures(args.temp) if args.temp is not None else None
         found = library.corners(kit.ROOT, kinds, temperatures)
         names = list(dict.fromkeys(args.names)) if args.names else known_cells()
-        library.run(names, found, jobs=args.jobs, install=not args.no_install)
+
+        # Install only a run of the locked corners with neither option, as the README states
+        install = not args.no_install
+        if install and (kinds is not None or temperatures is not None):
+            print("char: --corner or --temp was given, so everything is written under build/")
+            install = False
+        with processes.stopping_signals():
+            library.run(names, found, jobs=args.jobs, install=install)
     except (CharacteriseError, LibertyError, SettingsError, SpiceError, kit.KitError) as error:
         print(f"knit-slice: error: {error}", file=sys.stderr)
         return 1
+    except processes.Interrupted as stop:
+        print(f"knit-slice: char stopped by {stop.name}; every ngspice run has ended and the run folder is removed",
+              file=sys.stderr)
+        return stop.status
     return 0
 
 
@@ -131,8 +146,21 @@ def main(argv=None):
     primitives = groups.add_parser("primitives", help="primitive layouts").add_subparsers(dest="action", required=True)
     primitives.add_parser("build", help="draw the primitive sign-off layouts").set_defaults(run=primitives_build)
 
-    args = parser.parse_args(argv)
+    args = parser.parse_args(joined_temperatures(sys.argv[1:] if argv is None else argv))
     return args.run(args)
+
+
+def joined_temperatures(argv):
+    """Join --temp to a list that starts with a minus sign, such as -40,27,125.
+
+    argparse takes such a value for an option and stops with 'expected one argument', so pass it as --temp=VALUE.
+    """
+    joined = list(argv)
+    for index, item in enumerate(joined[:-1]):
+        if item == "--temp" and re.fullmatch(r"-[\d.,\s+-]*", joined[index + 1]):
+            joined[index:index + 2] = [f"--temp={joined[index + 1]}"]
+            break
+    return joined
 
 
 if __name__ == "__main__":

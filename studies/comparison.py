@@ -337,9 +337,17 @@ def main(argv=None):
         print(f"comparison: {error}", file=sys.stderr)
         return 1
 
+    # Write through a staged file, so that a failed write leaves no half page
     out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(page)
+    staged = out.with_name(out.name + ".part")
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        staged.write_text(page)
+        staged.replace(out)
+    except OSError as error:
+        print(f"comparison: {error.filename or out}: cannot write the page ({error.strerror or error})",
+              file=sys.stderr)
+        return 1
     log(f"wrote {out}")
     return 0
 

@@ -24,6 +24,7 @@ from knit_slice.spice.corners import locked_corners  # noqa: E402
 from knit_slice.spice.deck import charge_measure, deck, supplies  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
+from knit_slice import processes  # noqa: E402
 from knit_slice.spice.run import run_decks  # noqa: E402
 
 CELL = "ks_xor2_1"
@@ -506,7 +507,7 @@ def tool(name):
 
 def run_tool(command, folder, guard, label, environment=None):
     try:
-        return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=guard)
+        return processes.run(command, cwd=folder, env=environment, timeout=guard)
     except subprocess.TimeoutExpired:
         raise PowerCheckError(f"{label} did not finish within {guard} s") from None
     except OSError as error:
@@ -626,6 +627,15 @@ def display(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def stopped_cleanly(args):
+    """The check, whose run folder goes when it is interrupted."""
+    try:
+        return check(args.liberty, args.netlist, args.extracted, args.run_dir, args.extract)
+    except (processes.Interrupted, KeyboardInterrupt):
+        shutil.rmtree(Path(args.run_dir).resolve() / f"run{os.getpid()}", ignore_errors=True)
+        raise
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Internal power of one {CELL}, OpenSTA against ngspice")
     parser.add_argument("--liberty", default=str(LIBERTY), help="the typical Liberty (default %(default)s)")
@@ -641,14 +651,23 @@ def main(argv=None):
     try:
         # Remove the last result, so that a failed run leaves none
         out.unlink(missing_ok=True)
-        result = check(args.liberty, args.netlist, args.extracted, args.run_dir, args.extract)
+        with processes.stopping_signals():
+            result = stopped_cleanly(args)
         result["run"] = shlex.join(["studies/power_check.py", *(sys.argv[1:] if argv is None else argv)])
         out.parent.mkdir(parents=True, exist_ok=True)
         staged = out.with_name(out.name + ".part")
         staged.write_text(json.dumps(result, indent=2) + "\n")
         staged.replace(out)
-    except (PowerCheckError, OSError) as error:
+    except PowerCheckError as error:
         print(f"power_check: FAIL: {error}", file=sys.stderr, flush=True)
+        return 1
+    except processes.Interrupted as stop:
+        print(f"power_check: stopped by {stop.name}; every tool has ended and the run folder is removed",
+              file=sys.stderr, flush=True)
+        return stop.status
+    except OSError as error:
+        print(f"power_check: FAIL: {error.filename or out}: cannot write there ({error.strerror or error})",
+              file=sys.stderr, flush=True)
         return 1
     log(f"wrote {out} in {time.monotonic() - started:.1f} s")
     return 0

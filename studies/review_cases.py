@@ -1,6 +1,7 @@
 """Second review cases on ks_xor2_1"""
 
 import argparse
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from knit_slice import processes  # noqa: E402
 from knit_slice.spice.corners import locked_corners  # noqa: E402
 from knit_slice.spice.deck import (  # noqa: E402
     cell_subcircuit, charge_measure, deck, delay_measure, ramp, slew_measure, supplies,
@@ -248,6 +250,41 @@ def choose(text, known, what):
     return chosen
 
 
+def run_cases(args):
+    """Build and run the decks of the chosen cases and print their tables."""
+    keys = choose(args.corners, STUDIED, "corner")
+    cases = choose(args.cases, ("3", "4"), "case")
+    locked = studied_corners()
+    corners = [locked[key] for key in keys]
+    kit = kit_files()
+    cell = cell_subcircuit(CELL)
+    log(f"kit {kit.folder}, cell {CELL.relative_to(ROOT)} (schematic, not extracted)")
+
+    # Build the decks
+    hand = hand_deck(HAND)
+    decks = [hand]
+    for corner in corners:
+        if "4" in cases:
+            decks.append(case4_deck(corner, cell))
+        if "3" in cases:
+            decks.append(case3_deck(corner, cell))
+    log(f"{len(decks)} decks, at most {JOBS} at a time, one thread each")
+
+    # Run them and check the measurement against the hand calculation, removing their folders when stopped
+    try:
+        results = run_decks(decks, Path(args.run_dir), kit, JOBS, report=log)
+    except (processes.Interrupted, KeyboardInterrupt):
+        for deck in decks:
+            shutil.rmtree(Path(args.run_dir) / deck.name, ignore_errors=True)
+        raise
+    figures = hand_check(results[hand.name], HAND)
+    log(
+        f"hand check passed: RC delay {ps(figures['delay'][0]):.2f} ps against {ps(figures['delay'][1]):.2f} ps,"
+        f" charge {figures['charge'][0] * 1e15:.3f} fC against {figures['charge'][1] * 1e15:.3f} fC"
+    )
+    report(corners, results)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the second review's cases 3 and 4 on the ks_xor2_1 schematic")
     parser.add_argument("--corners", default="typ,slow", help="comma-separated, from: " + ", ".join(STUDIED))
@@ -257,37 +294,18 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        keys = choose(args.corners, STUDIED, "corner")
-        cases = choose(args.cases, ("3", "4"), "case")
-        locked = studied_corners()
-        corners = [locked[key] for key in keys]
-        kit = kit_files()
-        cell = cell_subcircuit(CELL)
-        log(f"kit {kit.folder}, cell {CELL.relative_to(ROOT)} (schematic, not extracted)")
-
-        # Build the decks
-        hand = hand_deck(HAND)
-        decks = [hand]
-        for corner in corners:
-            if "4" in cases:
-                decks.append(case4_deck(corner, cell))
-            if "3" in cases:
-                decks.append(case3_deck(corner, cell))
-        log(f"{len(decks)} decks, at most {JOBS} at a time, one thread each")
-
-        # Run them and check the measurement against the hand calculation
-        results = run_decks(decks, Path(args.run_dir), kit, JOBS, report=log)
-        figures = hand_check(results[hand.name], HAND)
-        log(
-            f"hand check passed: RC delay {ps(figures['delay'][0]):.2f} ps against {ps(figures['delay'][1]):.2f} ps,"
-            f" charge {figures['charge'][0] * 1e15:.3f} fC against {figures['charge'][1] * 1e15:.3f} fC"
-        )
-        report(corners, results)
+        with processes.stopping_signals():
+            run_cases(args)
     except (ReviewError, SpiceError) as error:
         print(f"review_cases: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
+    except processes.Interrupted as stop:
+        print(f"review_cases: stopped by {stop.name}; every ngspice run has ended and its deck folders are removed",
+              file=sys.stderr, flush=True)
+        return stop.status
     log(f"done in {time.monotonic() - started:.1f} s")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

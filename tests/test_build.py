@@ -266,3 +266,62 @@ def test_missing_output_folder_fails(tmp_path):
     with pytest.raises(build.BuildError) as caught:
         build.build(["ks_tapfill_1"], root=tmp_path / "none", log=print)
     assert str(caught.value) == f"{tmp_path / 'none'}: the output folder does not exist"
+
+
+# Functions against the Verilog model
+
+SAME_AS_Y = 'Y_N = "(A & !A_N) ^ (B & !B_N)"'
+
+
+def checked_build(cells, output):
+    from knit_slice.characterise import function_check
+    return build.build(["ks_xor2_1"], root=output, log=print, cells=cells, install=False,
+                       check=function_check.checker(ROOT))
+
+
+def refused_by_check(tmp_path, replace=None):
+    cells, output = xor_copy(tmp_path, replace=replace)
+    with pytest.raises(BuildError) as caught:
+        checked_build(cells, output)
+    assert_empty(output)
+    return str(caught.value)
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("cell.toml", 'Y_N = "!((A & !A_N) ^ (B & !B_N))"', SAME_AS_Y), "the function of Y_N gives 0 at A=0 A_N=1 B=0"),
+    (("ks_xor2_1.v", "assign Y = legal ? (A ^ B) : 1'bx;", "assign Y = legal ? ~(A ^ B) : 1'bx;"),
+     "the function of Y gives 0 at A=0 A_N=1 B=0 B_N=1, but"),
+    (("ks_xor2_1.v", "assign Y_N = legal ? ~(A ^ B) : 1'bx;", "assign Y_N = legal ? (A & B) : 1'bx;"),
+     "the function of Y_N gives 1 at A=0 A_N=1 B=0 B_N=1, but"),
+    (("ks_xor2_1.v", "assign Y = legal ? (A ^ B) : 1'bx;", "assign Y = legal ? (A ^ B) : (A ^ B);"), None),
+    (("ks_xor2_1.v", "wire legal = (A ^ A_N) & (B ^ B_N);", "wire legal = (A ^ A_N) & (B ^ B_N) & A;"),
+     "gives x"),
+    (("ks_xor2_1.v", "assign Y = legal ? (A ^ B) : 1'bx;", "assign Y = legal ? (A ^ B) : 1'bx"),
+     "iverilog exited with"),
+])
+def test_a_function_that_differs_from_the_model_is_refused(tmp_path, replace, message):
+    print(f"function check: {replace[0]} with {replace[2]!r}")
+    if message is None:
+        cells, output = xor_copy(tmp_path, replace=replace)
+        checked_build(cells, output)
+        return
+    error = refused_by_check(tmp_path, replace=replace)
+    assert message in error, error
+
+
+def test_the_function_check_fails_without_icarus(tmp_path, monkeypatch):
+    print("function check: iverilog missing from PATH")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    error = refused_by_check(tmp_path)
+    assert "iverilog and vvp not on PATH" in error and "cannot be checked" in error, error
+
+
+def test_garbled_testbench_output_is_refused():
+    from knit_slice.characterise.function_check import FunctionError, read_outputs
+    print("function check: reading garbled, missing and repeated testbench lines")
+    assert read_outputs("state 0 1 0\nstate 1 0 1\n", ["Y", "Y_N"], 2, "bench") == [
+        {"Y": "1", "Y_N": "0"}, {"Y": "0", "Y_N": "1"}]
+    for text in ("state 0 1\nstate 1 0 1\n", "state 0 1 0\n", "state 0 1 0\nstate 0 1 0\nstate 1 0 1\n",
+                 "state 0 1 0\nstate 2 0 1\n", "state one 1 0\nstate 1 0 1\n"):
+        with pytest.raises(FunctionError):
+            read_outputs(text, ["Y", "Y_N"], 2, "bench")

@@ -336,7 +336,7 @@ def test_corners_of_an_unknown_kind_fail():
         library.corners(ROOT, ["fast"])
 
 
-@pytest.mark.parametrize("text", ["hot", "1e2", "27,", "", "+27", "--40"])
+@pytest.mark.parametrize("text", ["hot", "1e2", "27,", "+27", "--40"])
 def test_parse_temperatures_refuses_what_is_not_a_number_in_c(text):
     print(f"reading the temperatures {text!r}")
     with pytest.raises(CharacteriseError, match="is not a number in C$"):

@@ -209,3 +209,14 @@ def test_page_is_not_written_from_a_garbled_json(inputs, tmp_path, change):
     out = tmp_path / "comparison.md"
     assert comparison.main(["--baseline", str(folder), "--cells", str(cells), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+def test_a_failed_write_ends_in_one_line(inputs, tmp_path, capsys):
+    print("writing the comparison page under a regular file")
+    folder, cells = inputs
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    out = blocker / "doc" / "comparison.md"
+    assert comparison.main(["--baseline", str(folder), "--cells", str(cells), "--out", str(out)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "cannot write the page (Not a directory)" in error[0], error

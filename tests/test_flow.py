@@ -134,6 +134,7 @@ finish_file := 6_final.gds 6_final.odb 6_final.v 6_final.spef
 
 $(STAGES):
 \t@echo running $@
+\t@echo cores $(NUM_CORES) threads $$OMP_NUM_THREADS
 \t@if [ "$(FAIL_AT)" = "$@" ]; then echo "stage $@ broke"; exit 2; fi
 \t@mkdir -p $(RESULTS)
 \t@if [ "$(SKIP_AT)" != "$@" ]; then cd $(RESULTS) && touch $($@_file); fi
@@ -185,6 +186,18 @@ def test_driver_runs_every_stage_in_order(project):
     assert started == list(RESULTS)
     assert "flow: block finished in" in result.stdout
     assert (tree / "build" / "flow" / "block" / "openroad_version.txt").read_text().strip() == "stand-in 1.0"
+
+
+def test_driver_gives_the_flow_every_core_it_may_use(project):
+    cores = len(os.sched_getaffinity(0))
+    print(f"running the driver with OMP_NUM_THREADS=1 on {cores} usable cores")
+    tree, environment = project
+    result = run_flow(tree, environment, "block", OMP_NUM_THREADS="1")
+    assert result.returncode == 0, result.stderr
+    assert f"flow: block on {cores} cores" in result.stdout
+    for stage in RESULTS:
+        output = (tree / "build" / "flow" / "block" / f"{stage}.out").read_text()
+        assert f"cores {cores} threads {cores}" in output, output
 
 
 @pytest.mark.parametrize("stage", ["synth", "route", "finish"])

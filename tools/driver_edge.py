@@ -3,7 +3,6 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -18,6 +17,7 @@ from knit_slice.spice.corners import Corner  # noqa: E402
 from knit_slice.spice.deck import deck, ramp, slew_measure  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
+from knit_slice import processes  # noqa: E402
 from knit_slice.spice.run import run_decks  # noqa: E402
 
 SIGNOFF_CONFIG = "signoff/knit_slice.toml"
@@ -95,7 +95,7 @@ def extract(root, folder, report=log):
     command = [program, "extract", SIGNOFF_CONFIG, DRIVER, "--to", str(folder / "extracted"),
                "--out", str(folder / "signoff")]
     report(f"extracting {DRIVER} with signoff extract {SIGNOFF_CONFIG} into {folder / 'extracted'}")
-    process = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    process = processes.run(command, cwd=root)
     if process.returncode != 0:
         last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
         raise EdgeError(f"signoff extract exited with {process.returncode}: {last}")
@@ -329,10 +329,16 @@ def main(argv=None):
         parser.error("--jobs takes a whole number from 1")
     started = time.monotonic()
     try:
-        run(args.jobs or core_count())
+        with processes.stopping_signals():
+            run(args.jobs or core_count())
     except EdgeError as error:
         print(f"driver_edge: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
+    except processes.Interrupted as stop:
+        shutil.rmtree(ROOT / RUN_DIR, ignore_errors=True)
+        print(f"driver_edge: stopped by {stop.name}; every tool has ended and {RUN_DIR} is removed",
+              file=sys.stderr, flush=True)
+        return stop.status
     log(f"done in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -1,10 +1,10 @@
 """Cell characteriser"""
 
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import processes
 from ..layout import cell as cell_description
 from ..layout import frame
 from ..layout.cell import CellError
@@ -84,16 +84,33 @@ def legal_expressions(root):
     return found
 
 
-def extract(root, report):
-    """Write build/extracted/CELL.spice with signoff, the netlist that signoff simulates."""
+def extract(root, names, folder, jobs, report):
+    """Write FOLDER/extracted/CELL.spice for the named cells with signoff, the netlists that signoff simulates.
+
+    Each run extracts into its own folder, so that two runs in one checkout do not overwrite each other's netlists.
+    """
     program = shutil.which("signoff")
     if not program:
         raise CharacteriseError("signoff is not on PATH, so the cells cannot be extracted")
-    report(f"extracting with {program} extract {SIGNOFF_CONFIG}")
-    process = subprocess.run([program, "extract", str(SIGNOFF_CONFIG)], cwd=root, capture_output=True, text=True)
+    folder = Path(folder)
+    command = [program, "extract", str(SIGNOFF_CONFIG), *names, "-j", str(jobs), "--to", str(folder / "extracted"),
+               "--out", str(folder / "signoff")]
+    report(f"extracting {', '.join(names)} with signoff extract {SIGNOFF_CONFIG} into {folder / 'extracted'}")
+    try:
+        process = processes.run(command, cwd=root)
+    except OSError as error:
+        raise CharacteriseError(f"signoff extract could not start ({error})") from None
     if process.returncode != 0:
         last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
         raise CharacteriseError(f"signoff extract exited with {process.returncode}: {last}")
+    return folder / "extracted"
+
+
+def spacer(name, cells_folder):
+    try:
+        return cell_description.read(Path(cells_folder) / name / "cell.toml", name).spacer
+    except CellError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def prepare(names, root, cells_folder, extracted, report):
@@ -289,9 +306,11 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
                  report=print, extract_first=True):
     """Every cell at every corner, as results ready for Liberty."""
     root = Path(root)
+    cells_folder = cells_folder or root / "cells"
     if extract_first:
-        extract(root, report)
-    prepared = prepare(names, root, cells_folder or root / "cells", extracted or root / EXTRACTED, report)
+        simulated = [name for name in names if not spacer(name, cells_folder)]
+        extracted = extract(root, simulated, run_dir, jobs, report) if simulated else None
+    prepared = prepare(names, root, cells_folder, extracted or root / EXTRACTED, report)
     active = [name for name in names if not prepared[name].spec.spacer]
     cell_groups = groups(active)
     partners = {name: prepared[name].logic.partners for name in active}

@@ -6,18 +6,20 @@ import shutil
 import time
 from pathlib import Path
 
+from .. import processes
 from ..layout import schematic
 from ..layout import cell as cell_description, kit as layout_kit
-from ..layout.kit import ROOT
+from ..layout.kit import ROOT, read_toml
 from ..spice.corners import Corner, read_limits
 from ..spice.errors import SpiceError
-from ..spice.kit import kit_files
+from ..spice.kit import kit_files, temperature_range
 from ..views.build import CELLS, BuildError, function_model, known_cells, verilog_view
 from ..views.install import InstallError, write_all
-from . import characteriser, datasheet, liberty, limits, picture, settings as settings_file, specify
+from . import characteriser, datasheet, function_check, liberty, limits, picture, settings as settings_file, specify
 from .characteriser import CharacteriseError
 
 LIMITS = Path("signoff") / "knit_slice.limits.toml"
+SIGNOFF_CONFIG = Path("signoff") / "knit_slice.toml"
 KINDS = {"typ": "tt", "slow": "ss"}
 GENERATOR = "knit-slice char"
 TYPICAL = "typ"
@@ -90,6 +92,74 @@ def corners(root, kinds=None, temperatures=None):
     return found
 
 
+def parse_kinds(text):
+    """Corner kinds from --corner, refusing an empty list or an empty item."""
+    kinds = [item.strip() for item in text.split(",")]
+    if not any(kinds):
+        raise CharacteriseError("--corner gives no corner kind; use typ, slow or both, or leave the option out")
+    if not all(kinds):
+        raise CharacteriseError(f"--corner {text!r} has an empty item")
+    return kinds
+
+
+def stretch_points(root, shipped):
+    """Each (models, vdd, temperature) that a stretch spec row of the sign-off configuration reaches."""
+    path = Path(root) / SIGNOFF_CONFIG
+    data = read_toml(path, "sign-off configuration", CharacteriseError)
+    by_name = {corner.name: corner for corner in shipped}
+    points = set()
+    for row in data.get("spec", []):
+        if not isinstance(row, dict) or row.get("stretch") is not True:
+            continue
+        temperatures = (row.get("at") or {}).get("temp", [])
+        for name in row.get("corners") or list(by_name):
+            if name not in by_name:
+                raise CharacteriseError(f"{path}: stretch row {row.get('name')} names corner {name}, "
+                                        f"which is not locked")
+            base = by_name[name]
+            for temperature in temperatures:
+                points.add((base.models, base.vdd, float(temperature)))
+    return points
+
+
+def check_temperatures(found, root, shipped, models):
+    """Refuse a temperature outside the kit models' stated range, except a stretch point, which gets a note."""
+    try:
+        low, high = temperature_range(models)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    stretch = stretch_points(root, shipped)
+    notes = {}
+    for corner in found:
+        if low <= corner.temperature <= high:
+            continue
+        outside = f"{corner.temperature:g} C lies outside the {low:g} C to {high:g} C that the kit's model files state"
+        if (corner.models, corner.vdd, corner.temperature) not in stretch:
+            raise CharacteriseError(f"{outside}, and {corner.name} is not a stretch point of {SIGNOFF_CONFIG}")
+        notes[corner.name] = f"{outside}. It is a stretch point of the specification, not a library corner."
+    return notes
+
+
+def check_request(names, jobs, cells):
+    """Refuse unknown cells and a job count below one before any work."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise CharacteriseError(f"--jobs must be a whole number from 1, not {jobs!r}")
+    known = known_cells(cells)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise CharacteriseError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(known)}")
+    if not names:
+        raise CharacteriseError("no cell to characterise")
+
+    # Hold each function to the Verilog model, as the build does, before anything is simulated
+    try:
+        check = function_check.checker(ROOT)
+        for name in names:
+            check(name, cells)
+    except BuildError as error:
+        raise CharacteriseError(str(error)) from None
+
+
 def kind_of(corner):
     return next(kind for kind, process in KINDS.items() if corner.models == f"mos_{process}")
 
@@ -144,26 +214,46 @@ def datasheets(names, root, cells, libraries, folder):
 
 
 def run(names, found, root=None, jobs=None, install=True, report=print, cells=None, extract=True):
-    """Characterise the cells at the corners and write Liberty, Verilog with specify, and datasheets."""
+    """Characterise the cells at the corners and write Liberty, Verilog with specify, and datasheets.
+
+    An interrupt kills every ngspice run, starts no queued one and removes the run folder before it goes on up.
+    """
     root = Path(root or ROOT)
     cells = Path(cells or CELLS)
+    jobs = core_count() if jobs is None else jobs
+    check_request(names, jobs, cells)
     settings = settings_file.read()
-    jobs = jobs or core_count()
-    start = time.monotonic()
     shipped = locked(root)
+    try:
+        kit = kit_files()
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    notes = check_temperatures(found, root, shipped, kit.models.parent)
+
+    # Simulate and extract in one run folder for this process
+    run_dir = root / "build" / "char" / f"run{os.getpid()}"
+    try:
+        return characterise_and_write(names, found, root, jobs, install, report, cells, extract, settings, shipped,
+                                      kit, notes, run_dir)
+    except (processes.Interrupted, KeyboardInterrupt):
+        report(f"char: stopped; removing {run_dir}")
+        shutil.rmtree(run_dir, ignore_errors=True)
+        raise
+
+
+def characterise_and_write(names, found, root, jobs, install, report, cells, extract, settings, shipped, kit,
+                           notes, run_dir):
+    start = time.monotonic()
 
     # Install only a run of exactly the locked corners, so the committed files always come from one
     if install and not locked_set(found, shipped):
         report("char: the corners asked for are not the locked ones, so everything is written under build/")
         install = False
+    for corner in found:
+        if corner.name in notes:
+            report(f"char: {corner.name}: {notes[corner.name]}")
 
-    # Simulate in one run folder for this worker
-    run_dir = root / "build" / "char" / f"run{os.getpid()}"
     shutil.rmtree(run_dir, ignore_errors=True)
-    try:
-        kit = kit_files()
-    except SpiceError as error:
-        raise CharacteriseError(str(error)) from None
     report(f"char: {len(names)} cells at {', '.join(corner.name for corner in found)}, {jobs} jobs")
     results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
                                          report=report, extract_first=extract)
@@ -184,7 +274,7 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
         try:
             if others:
                 kept = liberty.kept_cells(earlier, corner, settings, others)
-            text = liberty.text(corner, results[corner.name], settings, GENERATOR, kept, order)
+            text = liberty.text(corner, results[corner.name], settings, GENERATOR, kept, order, notes.get(corner.name))
         except liberty.LibertyError as error:
             raise CharacteriseError(str(error)) from None
         outputs[folder / liberty.file_name(corner)] = text
@@ -242,9 +332,13 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
 
 
 def parse_temperatures(text):
+    """Temperatures from --temp, refusing an empty list or anything that is not a number in C."""
+    items = [item.strip() for item in text.split(",")]
+    if not any(items):
+        raise CharacteriseError("--temp gives no temperature; give them in C, such as -40,27,125, or leave the "
+                                "option out")
     values = []
-    for item in text.split(","):
-        item = item.strip()
+    for item in items:
         if not re.fullmatch(r"-?\d+(\.\d+)?", item):
             raise CharacteriseError(f"temperature {item!r} is not a number in C")
         values.append(float(item))

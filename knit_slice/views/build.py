@@ -123,8 +123,9 @@ def committed(relative):
     return Path(folder) / relative.name if folder in ("lef", "verilog") else None
 
 
-def build(names, root=None, log=print, install=True, cells=None, verilog=None):
-    """Draw the named cells and write their views; verilog, when given, rewrites each Verilog view's text."""
+def build(names, root=None, log=print, install=True, cells=None, verilog=None, check=None):
+    """Draw the named cells and write their views; verilog, when given, rewrites each Verilog view's text, and
+    check(name, cells), when given, checks each cell and returns the count of legal states that it held."""
     root, cells = Path(root or ROOT), Path(cells or CELLS)
     known = known_cells(cells)
     names = list(dict.fromkeys(names))
@@ -139,6 +140,9 @@ def build(names, root=None, log=print, install=True, cells=None, verilog=None):
     for name in names:
         start = time.monotonic()
         outputs.update(draw_cell(name, cells))
+        states = check(name, cells) if check else 0
+        if states:
+            log(f"cells build: the functions of {name} match its Verilog model in {states} legal states")
         log(f"cells build: drew {name} in {time.monotonic() - start:.2f} s")
 
     # Let the caller add to each Verilog view, such as a specify block

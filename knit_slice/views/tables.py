@@ -68,4 +68,7 @@ def update_readme(block, path=None):
         raise TableError(f"{path}: the README is missing")
     text = path.read_text()
     match = find_block(text, path)
-    path.write_text(text[:match.start()] + block + text[match.end():])
+    try:
+        path.write_text(text[:match.start()] + block + text[match.end():])
+    except OSError as error:
+        raise TableError(f"{path}: cannot write the README ({error.strerror or error})") from None

@@ -32,17 +32,19 @@ Both rails of a dual-rail pair must switch together. The Verilog model gives x o
 
 ## Getting started
 
-On a fresh machine with the tools below, two commands are all you need. The first sets up a virtual environment and draws every cell:
+On a fresh machine with the tools below, two commands take you from a clone to the library's verdict. The first sets up a virtual environment and draws every cell:
 
     make cells
 
-This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/`, all cells together in `build/gds/knit_slice.gds`, and each cell's LEF and Verilog into the committed folders `lef/` and `verilog/`. After a change to a cell, characterise the library again with
+This runs `knit-slice cells build --all`, which writes each cell's GDS and CDL under `build/`, all cells together in `build/gds/knit_slice.gds`, and each cell's LEF and Verilog into the committed folders `lef/` and `verilog/`. The second runs the tests and the whole sign-off, as CI does:
+
+    make ci
+
+After you change a cell, characterise the library again with
 
     make char
 
-which runs `knit-slice char` and rewrites the Liberty files in `lib/`, the specify blocks of the Verilog views and the datasheets. The last command runs the tests and the whole sign-off, as CI does:
-
-    make ci
+which runs `knit-slice char` and rewrites the Liberty files in `lib/`, the specify blocks of the Verilog views and the datasheets.
 
 `make ci` sets up the environment, runs the timed build, the tests, the timed characterisation, the routed block, the kit baseline and both sign-offs, and prints the time of each stage. `make test` draws the cells and runs `signoff extract` before the tests, because some tests measure the extracted cells. It stops at the first stage that fails. It then prints the open items in `signoff/pending`, and the last line it prints is the library's verdict from signoff. When a stage has failed before signoff's run, that last line says which stage failed and that the library has no verdict.
 
@@ -66,7 +68,7 @@ The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 
 
 ## Characterisation
 
-`knit-slice char` characterises the cells on the netlists that signoff simulates. It first runs `signoff extract signoff/knit_slice.toml`, which writes `build/extracted/CELL.spice`, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run and one run folder for each process under `build/char/`. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
+`knit-slice char` characterises the cells on the netlists that signoff simulates. Each run works in a folder of its own, `build/char/runPID`, named after its process. It first runs `signoff extract signoff/knit_slice.toml` on the named cells into that folder, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run. Two runs in one checkout therefore neither share nor overwrite each other's netlists. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
 
 The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%. Each input is driven by the edge of the settings' `[waveform]`, a driver-shaped edge scaled so that its 20% to 80% time is the table's slew, and a falling edge is the same shape turned over. The edge is that of a kit sg13g2_inv_1 in a chain of inv_1 stages that each drive two inv_1 inputs, which `python tools/driver_edge.py` prints. In one run of `tests/test_kit_reference.py`, the project's characteriser with this edge gave the kit's own delays and slews of the extracted sg13g2_inv_1 and sg13g2_nand2_1 within 0.4% at the median, where a straight ramp of the same slew gave delays 4% low at the median and down to 13% low. The test holds every run to a band that it states. The Liberty files state the same edge as their `normalized_driver_waveform`, and each input pin names it, so signoff's arcs check drives its own runs with it. Both rails of a dual-rail input pair switch together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them.
 
@@ -89,6 +91,10 @@ A pass output's load is charged mostly through its pass input, so its internal e
 The Liberty files are written and read back with liberty-parser 0.0.29 from PyPI, in the kit's units (ns, pF, pW, V), with a header that names the generator. A run of exactly the three locked corners installs its files into `lib/`, and any other run writes all of its files under `build/`. The Verilog views get a specify block with the delays of each default arc of the typical library at the reference point, and `knit-slice cells build` adds the same block from the committed typical library. The datasheets are generated into `doc/datasheets/` from the same libraries, with an SVG picture of each layout.
 
 You can ask for any combination of corner kinds and temperatures, such as `knit-slice char --corner typ,slow --temp -40,27,125`, where each kind takes the supply of its locked corners. Without `--corner` and `--temp` it characterises the three locked corners, which the library ships, and only such a run changes the committed files. `--no-install` writes everything under `build/` and leaves the committed files as they are. `knit-slice char CELL ...` characterises the named cells and keeps every other cell's tables as they stand in the Liberty file that it rewrites, or in `lib/` when that file does not exist yet. It stops when those tables are missing or were taken with other axes or another edge.
+
+Before any work it refuses an unknown cell, a `--jobs` below 1, an empty `--corner` or `--temp` or an empty item in either, and a temperature outside the range that the kit's model files state, which is -40 C to 125 C. The one exception is a stretch point of `signoff/knit_slice.toml`, a spec row with `stretch = true`, such as 150 C at the slow corner. `knit-slice char --corner slow --temp 150` runs it, says in its output and in the Liberty header that it lies outside that range, and writes under `build/` only. It also refuses a cell whose `cell.toml` functions differ from its Verilog model, as the build does.
+
+When you press Ctrl-C, or the run gets SIGTERM or SIGHUP, it kills every running ngspice and signoff process at once, starts no queued run, removes its run folder and ends with one line and the exit status 130, 143 or 129. Each ngspice runs in a session of its own, so that only the command decides when it ends. The committed files are written as one set, so an interrupt leaves them all old or all new.
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
@@ -171,6 +177,7 @@ A build stops with one message that names the file and the problem, and writes n
 - a schematic that cannot be read, a `*.PININFO` line outside its `.SUBCKT`, or a width or length outside 10 nm to 100 um, which is how a size without its unit shows
 - a Verilog model whose module name, port order or directions differ from the schematic's signal ports
 - a `cell.toml` whose pin kinds disagree with the schematic's directions
+- a `cell.toml` function that differs from the Verilog model in a legal input state, which Icarus simulates, named with the output and the state
 - a placement script that fails to load, raises or returns no layout
 - a layout that the slice frame rejects, such as a shape past the slice outline or a pin of a net that is not a port
 - an output folder that cannot be written, such as a read-only checkout
@@ -193,17 +200,17 @@ ks_xor2_1's rising output waits for the other rail to fall, so its delay grows w
 
 | path | contents |
 |---|---|
-| `knit_slice/` | the package, with the frame numbers in `template.toml` and the kit's rules in `rules.toml` |
+| `knit_slice/` | the package, with the frame numbers in `template.toml`, the kit's rules in `rules.toml`, and `processes.py`, which runs every child process in a session of its own and stops them all on an interrupt |
 | `knit_slice/layout/` | kit paths, the schematic and cell description readers, primitives and the slice frame |
 | `knit_slice/views/` | the GDS, LEF and Verilog views, the staged install, the README tables and the cell build |
-| `knit_slice/spice/` | deck writer, ngspice runner, measurement parser, locked corners and the RC hand check |
-| `knit_slice/characterise/` | arcs and side states, the characterisation decks, Liberty, specify blocks, datasheets and their settings |
+| `knit_slice/spice/` | subcircuit reader, deck writer and measure statements, ngspice runner, measurement parser, gate-level Verilog and SPEF reader, locked corners, the kit models' temperature range and the RC hand check |
+| `knit_slice/characterise/` | arcs and side states, the characterisation decks, Liberty and its table lookup, specify blocks, datasheets, the check of each cell's functions against its Verilog model, and their settings |
 | `cells/NAME/` | each cell's schematic (`NAME.cdl`), placement script (`layout.py`), Verilog function and `cell.toml` |
 | `lef/`, `verilog/` | committed views, generated by `knit-slice cells build`, with specify blocks from `knit-slice char` |
 | `lib/`, `doc/datasheets/` | committed Liberty files and datasheets, generated by `knit-slice char` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's driver, the track script, the floorplan and fill shared in `common.mk`, and the block's and the baseline's configurations |
-| `benches/`, `studies/` | ngspice decks and study scripts |
+| `benches/`, `studies/` | ngspice decks, and study scripts that hold only their cases and read netlists, write decks and look up Liberty through the package |
 | `doc/comparison.md` | the comparison with the kit, generated by `make baseline` |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
 | `doc/` | the design review table and study reports |
