@@ -489,6 +489,11 @@ Findings of the second user review
      - ``.ci/run`` exports ``OMP_NUM_THREADS=1``, which ``nproc`` honours, so ``flow/run.sh`` ran OpenROAD on one core.
      - ``flow/run.sh`` counts the cores without that variable and gives the count to the flow as ``NUM_CORES`` and ``OMP_NUM_THREADS``. ngspice still runs with one thread.
      - ``tests/test_flow.py::test_driver_gives_the_flow_every_core_it_may_use``
+   * - P10
+     - minor
+     - ``studies/cell_compare.py`` and ``studies/baseline_energy.py`` carried their own subcircuit reader, measure statements, ngspice runner and Liberty reader, and ``flow/block/check_netlist.py`` imported its Verilog reader from a study.
+     - The package holds one subcircuit reader (``knit_slice.spice.subcircuit``), one deck writer with the studies' measure statements (``knit_slice.spice.deck``), one ngspice runner (``knit_slice.spice.run``), one Liberty lookup (``knit_slice.characterise.lookup``) on the datasheet's reader, and the gate-level Verilog and SPEF reader (``knit_slice.spice.gate_netlist``). The two studies fell from 858 and 989 lines to 708 and 696. Rerun after the move, both studies gave the same numbers in every field but the command line and the wall times, the baseline's deck was identical, and the comparison page rebuilt from those runs differed from ``doc/comparison.md`` only in the two rows that quote the command lines, which carried other output folders.
+     - ``tests/test_subcircuit.py``, ``tests/test_lookup.py``, ``tests/test_gate_netlist.py``; the ``rebuilt`` check of ``doc/comparison.md`` in every CI run
    * - P11
      - minor
      - The README said that two commands were all a user needs and gave three.

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from knit_slice import processes  # noqa: E402
 from knit_slice.spice.corners import Corner  # noqa: E402
 from knit_slice.spice.deck import charge_measure, deck, supply_lines, value_measure  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
@@ -429,7 +430,7 @@ def tool(name):
 
 def run_tool(command, folder, environment, guard, label):
     try:
-        return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=guard)
+        return processes.run(command, cwd=folder, env=environment, timeout=guard)
     except subprocess.TimeoutExpired:
         raise EnergyError(f"{label} did not finish within {guard} s") from None
     except OSError as error:
@@ -680,11 +681,17 @@ def main(argv=None):
             raise EnergyError(f"{out}: cannot write the report ({error.strerror or error})") from None
         report = {"run": shlex.join(sys.argv if argv is None else ["studies/baseline_energy.py", *argv])}
         report["results"] = display(args.results)
-        report.update(measure(args.results, args.vectors, args.run_dir))
+        with processes.stopping_signals():
+            report.update(measure(args.results, args.vectors, args.run_dir))
         write_report(out, report)
     except (EnergyError, NetlistError, SpiceError) as error:
         print(f"energy: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
+    except processes.Interrupted as stop:
+        shutil.rmtree(Path(args.run_dir).resolve(), ignore_errors=True)
+        print(f"energy: stopped by {stop.name}; every tool has ended and {args.run_dir} is removed", file=sys.stderr,
+              flush=True)
+        return stop.status
     except OSError as error:
         print(f"energy: FAIL: {error.filename}: {error.strerror or error}", file=sys.stderr, flush=True)
         return 1

@@ -7,7 +7,6 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from knit_slice import processes  # noqa: E402
 from knit_slice.characterise import settings as settings_file  # noqa: E402
 from knit_slice.characterise.datasheet import DatasheetError, read_library  # noqa: E402
 from knit_slice.characterise.lookup import (  # noqa: E402
@@ -200,7 +200,10 @@ def extract(root, folder, report=log):
     command = [program, "extract", SIGNOFF_CONFIG, *names, "--to", str(folder / "extracted"),
                "--out", str(folder / "signoff")]
     report(f"extracting {', '.join(names)} with signoff extract {SIGNOFF_CONFIG}")
-    process = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    try:
+        process = processes.run(command, cwd=root)
+    except OSError as error:
+        raise StudyError(f"signoff extract could not start ({reason(error)})") from None
     if process.returncode != 0:
         last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
         raise StudyError(f"signoff extract exited with {process.returncode}: {last}")
@@ -693,10 +696,17 @@ def main(argv=None):
         pass
     command = shlex.join([str(executable), "studies/cell_compare.py", *argv])
     try:
-        study(args, command)
+        with processes.stopping_signals():
+            study(args, command)
     except StudyError as error:
         print(f"compare: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
+    except processes.Interrupted as stop:
+        out = Path(args.out) if Path(args.out).is_absolute() else ROOT / args.out
+        shutil.rmtree(out.parent / f"run{os.getpid()}", ignore_errors=True)
+        print(f"compare: stopped by {stop.name}; every tool has ended and the run folder is removed",
+              file=sys.stderr, flush=True)
+        return stop.status
     except OSError as error:
         print(f"compare: FAIL: {error.filename}: {reason(error)}", file=sys.stderr, flush=True)
         return 1

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from knit_slice import processes  # noqa: E402
 from knit_slice.characterise.expression import Expression, ExpressionError  # noqa: E402
 from knit_slice.layout.kit import KitError, pdk_root  # noqa: E402
 from knit_slice.spice.gate_netlist import NetlistError, icarus_models, read_netlist  # noqa: E402
@@ -232,7 +233,7 @@ def tool(name):
 
 def run(command, folder, label):
     try:
-        process = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=GUARD_SECONDS)
+        process = processes.run(command, cwd=folder, timeout=GUARD_SECONDS)
     except subprocess.TimeoutExpired:
         raise CheckError(f"{label} did not finish within {GUARD_SECONDS} s") from None
     (folder / f"{label}.log").write_text(process.stdout + process.stderr)
