@@ -98,7 +98,7 @@ When you press Ctrl-C, or the run gets SIGTERM or SIGHUP, it kills every running
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
-In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after, and 87 s in the `char-timed` stage of one clean-clone run of `.ci/run` on two cores, whose whole run took 677 s. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
+In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after, and 87 s in the `char-timed` stage of one clean-clone run of `.ci/run` on two cores, whose whole run took 677 s. In the clean-clone run of commit 0f2ad7a on two cores the stage took 62 s and the whole run 476 s. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
 
 The whole library will not fit the plan's 12 minutes at this cost. The table below counts the input changes of each planned cell from its function, five screening copies for each and 25 table copies for each change that a tabled side state needs.
 
@@ -150,7 +150,7 @@ After the flow, `flow/block/check_netlist.py` simulates `6_final.v` in Icarus wi
 
 The flow places and routes with the platform's copy of the kit's files, which is revision 0.1.3 of sg13g2_stdcell, and the baseline is timed and its power computed with the kit's own Liberty under `PDK_ROOT`, revision 0.1.4. The virtual clock of the baseline is 2.5 ns. One run of the same flow with a 2.0 ns clock, which CI does not repeat, gave the same critical path of 2.40 ns at the typical corner with 18% more cell area.
 
-In two runs of `make ci` on a clean clone with two cores, `make block` took 34 s and 38 s and `make baseline` 220 s and 271 s, within the plan's 10 minutes for both. In the first of them the baseline's flow took 119 s and its ngspice run 93 s. Each CI run prints its own times in the stages `block` and `baseline`. Each step prints its progress, and `flow/run.sh` prints the time of each stage of the flow. A missing flow or tool, a missing view, a failed stage or a stage that leaves no result stops the target with a message naming it. Two runs of the baseline's flow, with 2 and with 4 threads, gave databases with the same checksums at every stage, so the page should not depend on the core count. CI does not repeat that comparison. `write_verilog` leaves ks_tapfill_1 out of `6_final.v`, because it has no signal pins, but it is placed in the database and the GDS.
+`flow/run.sh` gives the flow every core that the process may use, counted without `OMP_NUM_THREADS`, which CI sets to 1 for ngspice. In the clean-clone run of `.ci/run` on two cores (`taskset -c 0,1`) of commit 0f2ad7a, `make block` took 36 s and `make baseline` 207 s, within the plan's 10 minutes for both. The baseline's flow took 106 s there, 74 s of it in routing, and its ngspice run 92 s. Each CI run prints its own times in the stages `block` and `baseline`. Each step prints its progress, and `flow/run.sh` prints the time of each stage of the flow. A missing flow or tool, a missing view, a failed stage or a stage that leaves no result stops the target with a message naming it. Two runs of the baseline's flow, with 2 and with 4 threads, gave databases with the same checksums at every stage, so the page should not depend on the core count. CI does not repeat that comparison. `write_verilog` leaves ks_tapfill_1 out of `6_final.v`, because it has no signal pins, but it is placed in the database and the GDS.
 
 ## Commands
 
