@@ -22,6 +22,7 @@ from knit_slice.spice.deck import charge_measure, deck, supply_lines, value_meas
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.gate_netlist import NetlistError, icarus_models, read_netlist, read_spef_caps  # noqa: E402
 from knit_slice.spice.kit import STDCELL, kit_files  # noqa: E402
+from knit_slice.spice.measures import finite_number  # noqa: E402
 from knit_slice.spice.run import run_deck  # noqa: E402
 from knit_slice.spice.subcircuit import read_subcircuits  # noqa: E402
 
@@ -151,13 +152,7 @@ ANNOTATED = re.compile(r"^Annotated (\d+) pin activities\.$")
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise EnergyError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise EnergyError(f"{where}: {text!r} is not finite")
-    return value
+    return finite_number(text, where, EnergyError)
 
 
 def parse_power_report(text, source="report_power"):

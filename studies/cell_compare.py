@@ -27,6 +27,7 @@ from knit_slice.spice.deck import (  # noqa: E402
     SLEW_FRACTIONS, charge_measures, deck, delay_measure, level_measure, ramp, slew_measure, supply_lines,
 )
 from knit_slice.spice.errors import SpiceError  # noqa: E402
+from knit_slice.spice.extract import extract as signoff_extract  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
 from knit_slice.spice.run import run_decks  # noqa: E402
 from knit_slice.spice.subcircuit import read_subcircuit  # noqa: E402
@@ -193,21 +194,10 @@ def driver_wave(vdd, pin, inverted, ramp_time):
 
 def extract(root, folder, report=log):
     """Extract the cells under test and the kit's, the same way, into the run folder."""
-    program = shutil.which("signoff")
-    if not program:
-        raise StudyError("signoff is not on PATH, so the cells cannot be extracted")
-    names = [*KS.names, *KIT.names, DRIVER]
-    command = [program, "extract", SIGNOFF_CONFIG, *names, "--to", str(folder / "extracted"),
-               "--out", str(folder / "signoff")]
-    report(f"extracting {', '.join(names)} with signoff extract {SIGNOFF_CONFIG}")
     try:
-        process = processes.run(command, cwd=root)
-    except OSError as error:
-        raise StudyError(f"signoff extract could not start ({reason(error)})") from None
-    if process.returncode != 0:
-        last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
-        raise StudyError(f"signoff extract exited with {process.returncode}: {last}")
-    return read_netlists(folder / "extracted")
+        return read_netlists(signoff_extract(root, [*KS.names, *KIT.names, DRIVER], folder, report=report))
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
 
 
 def expected_ports(name):

@@ -22,6 +22,8 @@ from knit_slice.characterise.datasheet import DatasheetError, read_library  # no
 from knit_slice.characterise.decks import read_netlist  # noqa: E402
 from knit_slice.spice.corners import locked_corners  # noqa: E402
 from knit_slice.spice.deck import charge_measure, deck, supplies  # noqa: E402
+from knit_slice.spice.extract import extract as signoff_extract  # noqa: E402
+from knit_slice.spice.measures import finite_number  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
 from knit_slice import processes  # noqa: E402
@@ -263,13 +265,7 @@ POWER_COLUMNS = ("internal", "switching", "leakage", "total")
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PowerCheckError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise PowerCheckError(f"{where}: {text!r} is not finite")
-    return value
+    return finite_number(text, where, PowerCheckError)
 
 
 def parse_report(text, instance=INSTANCE, source="OpenSTA"):
@@ -516,14 +512,10 @@ def run_tool(command, folder, guard, label, environment=None):
 
 def extract(folder):
     """A fresh extraction of the cell into the run folder."""
-    command = [tool("signoff"), "extract", SIGNOFF_CONFIG, CELL, "--to", str(folder / "extracted"),
-               "--out", str(folder / "signoff")]
-    log(f"extracting {CELL} with {shlex.join(command[1:])}")
-    process = run_tool(command, ROOT, 600, "signoff extract", dict(os.environ))
-    if process.returncode != 0:
-        last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
-        raise PowerCheckError(f"signoff extract exited with {process.returncode}: {last}")
-    return folder / "extracted" / f"{CELL}.spice"
+    try:
+        return signoff_extract(ROOT, [CELL], folder, report=log) / f"{CELL}.spice"
+    except SpiceError as error:
+        raise PowerCheckError(str(error)) from None
 
 
 def inputs(liberty, netlist, extracted, corner):

@@ -313,3 +313,49 @@ def test_a_temperature_list_that_starts_with_a_minus_sign_is_read():
     assert joined_temperatures(["--temp", "27", "--jobs", "-2"]) == ["--temp", "27", "--jobs", "-2"]
     assert joined_temperatures(["--temp", "--no-install"]) == ["--temp", "--no-install"]
     assert joined_temperatures(["--temp"]) == ["--temp"]
+
+
+# Extraction
+
+def test_extraction_writes_into_the_given_folder_and_fails_in_one_line(fakes, tmp_path, monkeypatch):
+    from knit_slice.spice.extract import extract
+    environment, calls = fakes
+    for key in ("PATH", "KNIT_FAKE_LOG", "KNIT_FAKE_EXTRACTED"):
+        monkeypatch.setenv(key, environment[key])
+    log("extracting ks_xor2_1 with the stand-in signoff")
+    folder = extract(ROOT, ["ks_xor2_1"], tmp_path / "run", jobs=2, report=log)
+    assert folder == tmp_path / "run" / "extracted" and (folder / "ks_xor2_1.spice").is_file()
+    call = calls_of(calls, "signoff")[0]
+    assert call[call.index("--out") + 1] == str(tmp_path / "run" / "signoff") and call[-2:] == ["-j", "2"]
+
+    # Refuse a failed extraction, a hung one and a missing signoff
+    monkeypatch.setenv("KNIT_FAKE_EXTRACT", "fail")
+    with pytest.raises(SpiceError, match="^signoff extract exited with 1: signoff: stand-in extraction refused$"):
+        extract(ROOT, ["ks_xor2_1"], tmp_path / "again", report=log)
+    hung = tmp_path / "hung"
+    hung.mkdir()
+    (hung / "signoff").write_text("#!/bin/sh\nsleep 30\n")
+    (hung / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{hung}:{os.environ['PATH']}")
+    with pytest.raises(SpiceError, match="did not finish within 0.5 s"):
+        extract(ROOT, ["ks_xor2_1"], tmp_path / "hung_run", report=log, guard=0.5)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match="signoff is not on PATH"):
+        extract(ROOT, ["ks_xor2_1"], tmp_path / "none", report=log)
+
+
+def test_a_stretch_row_with_an_unknown_corner_or_no_configuration_fails(tmp_path):
+    log("reading stretch points from a configuration that names nokit_corner, and from none")
+    shipped = library.locked(ROOT)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "knit_slice.toml").write_text(
+        '[[spec]]\nname = "hot"\nstretch = true\ncorners = ["nokit_corner"]\nat = {temp = [150]}\n')
+    with pytest.raises(CharacteriseError, match="stretch row hot names corner nokit_corner, which is not locked"):
+        library.stretch_points(tmp_path, shipped)
+    with pytest.raises(CharacteriseError, match="sign-off configuration is missing"):
+        library.stretch_points(tmp_path / "none", shipped)
+
+    # Read a row without corners as reaching every locked corner
+    (tmp_path / "signoff" / "knit_slice.toml").write_text(
+        '[[spec]]\nname = "hot"\nstretch = true\nat = {temp = [150]}\n')
+    assert library.stretch_points(tmp_path, shipped) == {("mos_tt", 1.2, 150.0), ("mos_ss", 1.08, 150.0)}

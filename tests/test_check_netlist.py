@@ -45,24 +45,61 @@ def test_good_netlist_passes(tmp_path):
         in bench
 
 
-@pytest.mark.parametrize("name, message", [
-    ("illegal_rail.v", "x=0010: instance stage1 (ks_xor2_1) sees A=0 A_N=0 B=1 B_N=0, "
-                       "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
-    ("floating_rail.v", "x=0000: instance chain/stage0 (ks_xor2_1) sees A=0 A_N=z B=0 B_N=1, "
-                        "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
-    ("wrong_output.v", "x=0000: parity_n is 0, not 1"),
-    ("contended_output.v", "x=0000: parity is x, not 0"),
-    ("undriven_output.v", "x=0000: parity is z, not 0"),
-    ("unconnected_rail.v", f"{CASES / 'unconnected_rail.v'}: instance stage2 leaves pin A_N unconnected"),
-    ("unknown_pin.v", f"{CASES / 'unknown_pin.v'}: instance stage2 connects C, which ks_xor2_1 does not have"),
-    ("garbled.v", f"{CASES / 'garbled.v'}: the file ends inside instance stage1"),
-    ("missing.v", f"{CASES / 'missing.v'}: the netlist is missing"),
-])
-def test_faulty_netlist_fails_with_its_message(tmp_path, name, message):
+# Faulty netlists, each made from good.v by replacing one piece of text
+OUTPUT5 = " sg13g2_buf_1 output5 (.A(p),\n"
+STAGE2_A_N = "    .A_N(\\x_false[3] ),\n"
+FAULTS = {
+    "illegal_rail": ([("    .A_N(\\x_false[2] ),", "    .A_N(\\x_false[1] ),")],
+                     "x=0010: instance stage1 (ks_xor2_1) sees A=0 A_N=0 B=1 B_N=0, "
+                     "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
+    "floating_rail": ([(" wire p;\n", " wire p;\n wire open;\n"),
+                       ("    .A_N(\\x_false[0] ),", "    .A_N(open),")],
+                      "x=0000: instance chain/stage0 (ks_xor2_1) sees A=0 A_N=z B=0 B_N=1, "
+                      "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
+    "wrong_output": ([(" sg13g2_buf_1 output6 (.A(p_n),", " sg13g2_buf_1 output6 (.A(p),")],
+                     "x=0000: parity_n is 0, not 1"),
+    "contended_output": ([(" wire p;\n", " wire p;\n wire clash;\n"),
+                          (OUTPUT5, " sg13g2_inv_1 clash0 (.A(x[0]),\n    .Y(clash));\n"
+                                    " sg13g2_buf_1 clash1 (.A(x[0]),\n    .X(clash));\n"
+                                    " sg13g2_buf_1 output5 (.A(clash),\n")],
+                         "x=0000: parity is x, not 0"),
+    "undriven_output": ([(" wire p;\n", " wire p;\n wire open;\n"),
+                         (OUTPUT5, " sg13g2_buf_1 output5 (.A(open),\n")],
+                        "x=0000: parity is z, not 0"),
+    "unconnected_rail": ([(STAGE2_A_N, "")], "{path}: instance stage2 leaves pin A_N unconnected"),
+    "unknown_pin": ([(STAGE2_A_N, STAGE2_A_N + "    .C(net4),\n")],
+                    "{path}: instance stage2 connects C, which ks_xor2_1 does not have"),
+    "garbled": ([("    .A_N(\\x_false[2] ),", None)], "{path}: the file ends inside instance stage1"),
+}
+
+
+def faulty(name, folder):
+    """good.v with the fault's replacements, or cut short before the first one when its new text is None."""
+    text = (CASES / "good.v").read_text()
+    for old, new in FAULTS[name][0]:
+        assert text.count(old) == 1, (name, old)
+        text = text[:text.index(old)] if new is None else text.replace(old, new)
+    path = folder / f"{name}.v"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("name", list(FAULTS))
+def test_faulty_netlist_fails_with_its_message(tmp_path, name):
+    path = faulty(name, tmp_path)
+    message = FAULTS[name][1].format(path=path)
     print(f"checking {name}, which should fail with {message!r}")
-    result = run_check(CASES / name, tmp_path)
+    result = run_check(path, tmp_path)
     assert result.returncode == 1
     assert result.stderr == f"check_netlist: {message}\n"
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = tmp_path / "missing.v"
+    print(f"checking {path}, which does not exist")
+    result = run_check(path, tmp_path)
+    assert result.returncode == 1
+    assert result.stderr == f"check_netlist: {path}: the netlist is missing\n"
 
 
 def test_check_fails_without_icarus(tmp_path):

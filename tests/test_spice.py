@@ -595,3 +595,19 @@ def test_hand_check_on_ngspice(tmp_path):
     figures = hand_check(values, CIRCUIT)
     print({label: f"{measured:.4g} against {expected:.4g}" for label, (measured, expected) in figures.items()})
     assert figures["delay"][0] == pytest.approx(70.35e-12, rel=CIRCUIT.tolerance, abs=0)
+
+
+def test_a_report_number_is_a_finite_float():
+    from knit_slice.spice.measures import finite_number
+    print("reading report numbers that are plain, garbled, infinite and not a number")
+    assert finite_number("-1.5e-3", "report") == -1.5e-3
+    for text, problem in (("1.2.3", "is not a number"), ("", "is not a number"), ("inf", "is not finite"),
+                          ("nan", "is not finite")):
+        with pytest.raises(SpiceError, match=problem):
+            finite_number(text, "report")
+
+    class ReportError(Exception):
+        pass
+
+    with pytest.raises(ReportError, match="^row 3: 'x' is not a number$"):
+        finite_number("x", "row 3", ReportError)

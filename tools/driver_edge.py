@@ -12,15 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from knit_slice import processes  # noqa: E402
 from knit_slice.characterise.decks import read_netlist  # noqa: E402
 from knit_slice.spice.corners import Corner  # noqa: E402
 from knit_slice.spice.deck import deck, ramp, slew_measure  # noqa: E402
 from knit_slice.spice.errors import SpiceError  # noqa: E402
+from knit_slice.spice.extract import extract as signoff_extract  # noqa: E402
 from knit_slice.spice.kit import kit_files  # noqa: E402
-from knit_slice import processes  # noqa: E402
 from knit_slice.spice.run import run_decks  # noqa: E402
 
-SIGNOFF_CONFIG = "signoff/knit_slice.toml"
 RUN_DIR = Path("build") / "driver_edge"
 DRIVER = "sg13g2_inv_1"
 PORTS = ("A", "VDD", "VSS", "Y")
@@ -89,17 +89,11 @@ def cases():
 
 def extract(root, folder, report=log):
     """Extract the kit's inv_1 into this run's folder with signoff."""
-    program = shutil.which("signoff")
-    if not program:
-        raise EdgeError("signoff is not on PATH, so the driver cannot be extracted")
-    command = [program, "extract", SIGNOFF_CONFIG, DRIVER, "--to", str(folder / "extracted"),
-               "--out", str(folder / "signoff")]
-    report(f"extracting {DRIVER} with signoff extract {SIGNOFF_CONFIG} into {folder / 'extracted'}")
-    process = processes.run(command, cwd=root)
-    if process.returncode != 0:
-        last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
-        raise EdgeError(f"signoff extract exited with {process.returncode}: {last}")
-    return driver_netlist(folder / "extracted" / f"{DRIVER}.spice")
+    try:
+        extracted = signoff_extract(root, [DRIVER], folder, report=report)
+    except SpiceError as error:
+        raise EdgeError(str(error)) from None
+    return driver_netlist(extracted / f"{DRIVER}.spice")
 
 
 def driver_netlist(path):

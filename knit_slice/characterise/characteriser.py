@@ -1,15 +1,14 @@
 """Cell characteriser"""
 
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import processes
 from ..layout import cell as cell_description
 from ..layout import frame
 from ..layout.cell import CellError
 from ..layout.kit import read_toml
 from ..spice.errors import SpiceError
+from ..spice.extract import extract as signoff_extract
 from ..spice.run import run_decks
 from ..views.build import SUPPLIES
 from . import decks
@@ -85,25 +84,11 @@ def legal_expressions(root):
 
 
 def extract(root, names, folder, jobs, report):
-    """Write FOLDER/extracted/CELL.spice for the named cells with signoff, the netlists that signoff simulates.
-
-    Each run extracts into its own folder, so that two runs in one checkout do not overwrite each other's netlists.
-    """
-    program = shutil.which("signoff")
-    if not program:
-        raise CharacteriseError("signoff is not on PATH, so the cells cannot be extracted")
-    folder = Path(folder)
-    command = [program, "extract", str(SIGNOFF_CONFIG), *names, "-j", str(jobs), "--to", str(folder / "extracted"),
-               "--out", str(folder / "signoff")]
-    report(f"extracting {', '.join(names)} with signoff extract {SIGNOFF_CONFIG} into {folder / 'extracted'}")
+    """Write FOLDER/extracted/CELL.spice for the named cells with signoff, the netlists that signoff simulates."""
     try:
-        process = processes.run(command, cwd=root)
-    except OSError as error:
-        raise CharacteriseError(f"signoff extract could not start ({error})") from None
-    if process.returncode != 0:
-        last = (process.stderr.strip() or process.stdout.strip() or "no message").splitlines()[-1]
-        raise CharacteriseError(f"signoff extract exited with {process.returncode}: {last}")
-    return folder / "extracted"
+        return signoff_extract(root, names, folder, jobs, report)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def spacer(name, cells_folder):

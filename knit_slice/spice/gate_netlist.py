@@ -1,9 +1,10 @@
 """Gate-level netlist and parasitics"""
 
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .measures import finite_number
 
 
 class NetlistError(Exception):
@@ -225,13 +226,7 @@ SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6, "F": 1.0}
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise NetlistError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise NetlistError(f"{where}: {text!r} is not finite")
-    return value
+    return finite_number(text, where, NetlistError)
 
 
 def spef_name(text):

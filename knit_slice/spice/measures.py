@@ -10,6 +10,17 @@ RESULT = re.compile(r"^(\w+)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
 FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*failed!", re.IGNORECASE | re.MULTILINE)
 
 
+def finite_number(text, where, error=SpiceError):
+    """A report's number as a finite float, or error naming where it stands."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not finite")
+    return value
+
+
 def parse_measures(stdout, stderr, expected, source, any_sign=()):
     """Every expected measurement of one run. A name ending in _charge or listed in any_sign may be
     negative, and any other is a time."""
