@@ -1,6 +1,7 @@
 """Child processes and stopping signals"""
 
 import os
+import shutil
 import signal
 import subprocess
 import threading
@@ -109,3 +110,14 @@ def stopping_signals():
     finally:
         for number, action in previous.items():
             signal.signal(number, action)
+
+
+@contextmanager
+def removed_when_stopped(*folders):
+    """Remove the folders when the block is stopped by Interrupted or KeyboardInterrupt, and let the stop go on."""
+    try:
+        yield
+    except (Interrupted, KeyboardInterrupt):
+        for folder in folders:
+            shutil.rmtree(folder, ignore_errors=True)
+        raise

@@ -676,14 +676,13 @@ def main(argv=None):
             raise EnergyError(f"{out}: cannot write the report ({error.strerror or error})") from None
         report = {"run": shlex.join(sys.argv if argv is None else ["studies/baseline_energy.py", *argv])}
         report["results"] = display(args.results)
-        with processes.stopping_signals():
+        with processes.stopping_signals(), processes.removed_when_stopped(Path(args.run_dir).resolve()):
             report.update(measure(args.results, args.vectors, args.run_dir))
         write_report(out, report)
     except (EnergyError, NetlistError, SpiceError) as error:
         print(f"energy: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
     except processes.Interrupted as stop:
-        shutil.rmtree(Path(args.run_dir).resolve(), ignore_errors=True)
         print(f"energy: stopped by {stop.name}; every tool has ended and {args.run_dir} is removed", file=sys.stderr,
               flush=True)
         return stop.status

@@ -686,14 +686,13 @@ def main(argv=None):
         pass
     command = shlex.join([str(executable), "studies/cell_compare.py", *argv])
     try:
-        with processes.stopping_signals():
+        out = Path(args.out) if Path(args.out).is_absolute() else ROOT / args.out
+        with processes.stopping_signals(), processes.removed_when_stopped(out.parent / f"run{os.getpid()}"):
             study(args, command)
     except StudyError as error:
         print(f"compare: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
     except processes.Interrupted as stop:
-        out = Path(args.out) if Path(args.out).is_absolute() else ROOT / args.out
-        shutil.rmtree(out.parent / f"run{os.getpid()}", ignore_errors=True)
         print(f"compare: stopped by {stop.name}; every tool has ended and the run folder is removed",
               file=sys.stderr, flush=True)
         return stop.status

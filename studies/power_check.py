@@ -619,15 +619,6 @@ def display(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def stopped_cleanly(args):
-    """The check, whose run folder goes when it is interrupted."""
-    try:
-        return check(args.liberty, args.netlist, args.extracted, args.run_dir, args.extract)
-    except (processes.Interrupted, KeyboardInterrupt):
-        shutil.rmtree(Path(args.run_dir).resolve() / f"run{os.getpid()}", ignore_errors=True)
-        raise
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Internal power of one {CELL}, OpenSTA against ngspice")
     parser.add_argument("--liberty", default=str(LIBERTY), help="the typical Liberty (default %(default)s)")
@@ -643,8 +634,9 @@ def main(argv=None):
     try:
         # Remove the last result, so that a failed run leaves none
         out.unlink(missing_ok=True)
-        with processes.stopping_signals():
-            result = stopped_cleanly(args)
+        run_folder = Path(args.run_dir).resolve() / f"run{os.getpid()}"
+        with processes.stopping_signals(), processes.removed_when_stopped(run_folder):
+            result = check(args.liberty, args.netlist, args.extracted, args.run_dir, args.extract)
         result["run"] = shlex.join(["studies/power_check.py", *(sys.argv[1:] if argv is None else argv)])
         out.parent.mkdir(parents=True, exist_ok=True)
         staged = out.with_name(out.name + ".part")

@@ -1,7 +1,6 @@
 """Second review cases on ks_xor2_1"""
 
 import argparse
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -271,12 +270,8 @@ def run_cases(args):
     log(f"{len(decks)} decks, at most {JOBS} at a time, one thread each")
 
     # Run them and check the measurement against the hand calculation, removing their folders when stopped
-    try:
+    with processes.removed_when_stopped(*(Path(args.run_dir) / deck.name for deck in decks)):
         results = run_decks(decks, Path(args.run_dir), kit, JOBS, report=log)
-    except (processes.Interrupted, KeyboardInterrupt):
-        for deck in decks:
-            shutil.rmtree(Path(args.run_dir) / deck.name, ignore_errors=True)
-        raise
     figures = hand_check(results[hand.name], HAND)
     log(
         f"hand check passed: RC delay {ps(figures['delay'][0]):.2f} ps against {ps(figures['delay'][1]):.2f} ps,"

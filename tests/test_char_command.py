@@ -359,3 +359,20 @@ def test_a_stretch_row_with_an_unknown_corner_or_no_configuration_fails(tmp_path
     (tmp_path / "signoff" / "knit_slice.toml").write_text(
         '[[spec]]\nname = "hot"\nstretch = true\nat = {temp = [150]}\n')
     assert library.stretch_points(tmp_path, shipped) == {("mos_tt", 1.2, 150.0), ("mos_ss", 1.08, 150.0)}
+
+
+def test_folders_go_on_a_stop_and_stay_on_a_failure(tmp_path):
+    log("leaving a block by Interrupted, KeyboardInterrupt and an ordinary error")
+    for stop in (processes.Interrupted(signal.SIGTERM), KeyboardInterrupt()):
+        folder = tmp_path / type(stop).__name__
+        (folder / "deck").mkdir(parents=True)
+        with pytest.raises(type(stop)):
+            with processes.removed_when_stopped(folder, tmp_path / "never_made"):
+                raise stop
+        assert not folder.exists()
+    kept = tmp_path / "failed"
+    kept.mkdir()
+    with pytest.raises(RuntimeError):
+        with processes.removed_when_stopped(kept):
+            raise RuntimeError("a failed run keeps its folder for reading")
+    assert kept.is_dir()

@@ -323,13 +323,12 @@ def main(argv=None):
         parser.error("--jobs takes a whole number from 1")
     started = time.monotonic()
     try:
-        with processes.stopping_signals():
+        with processes.stopping_signals(), processes.removed_when_stopped(ROOT / RUN_DIR):
             run(args.jobs or core_count())
     except EdgeError as error:
         print(f"driver_edge: FAIL: {error}", file=sys.stderr, flush=True)
         return 1
     except processes.Interrupted as stop:
-        shutil.rmtree(ROOT / RUN_DIR, ignore_errors=True)
         print(f"driver_edge: stopped by {stop.name}; every tool has ended and {RUN_DIR} is removed",
               file=sys.stderr, flush=True)
         return stop.status

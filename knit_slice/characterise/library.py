@@ -140,7 +140,7 @@ def check_temperatures(found, root, shipped, models):
     return notes
 
 
-def check_request(names, jobs, cells):
+def check_request(names, jobs, cells, root=ROOT):
     """Refuse unknown cells and a job count below one before any work."""
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise CharacteriseError(f"--jobs must be a whole number from 1, not {jobs!r}")
@@ -153,7 +153,7 @@ def check_request(names, jobs, cells):
 
     # Hold each function to the Verilog model, as the build does, before anything is simulated
     try:
-        check = function_check.checker(ROOT)
+        check = function_check.checker(root)
         for name in names:
             check(name, cells)
     except BuildError as error:
@@ -221,7 +221,7 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
     root = Path(root or ROOT)
     cells = Path(cells or CELLS)
     jobs = core_count() if jobs is None else jobs
-    check_request(names, jobs, cells)
+    check_request(names, jobs, cells, root)
     settings = settings_file.read()
     shipped = locked(root)
     try:
@@ -230,105 +230,97 @@ def run(names, found, root=None, jobs=None, install=True, report=print, cells=No
         raise CharacteriseError(str(error)) from None
     notes = check_temperatures(found, root, shipped, kit.models.parent)
 
-    # Simulate and extract in one run folder for this process
+    # Simulate and extract in one run folder for this process, which goes when the run is stopped
     run_dir = root / "build" / "char" / f"run{os.getpid()}"
-    try:
-        return characterise_and_write(names, found, root, jobs, install, report, cells, extract, settings, shipped,
-                                      kit, notes, run_dir)
-    except (processes.Interrupted, KeyboardInterrupt):
-        report(f"char: stopped; removing {run_dir}")
+    with processes.removed_when_stopped(run_dir):
+        start = time.monotonic()
+
+        # Install only a run of exactly the locked corners, so the committed files always come from one
+        if install and not locked_set(found, shipped):
+            report("char: the corners asked for are not the locked ones, so everything is written under build/")
+            install = False
+        for corner in found:
+            if corner.name in notes:
+                report(f"char: {corner.name}: {notes[corner.name]}")
+
         shutil.rmtree(run_dir, ignore_errors=True)
-        raise
+        report(f"char: {len(names)} cells at {', '.join(corner.name for corner in found)}, {jobs} jobs")
+        results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
+                                             report=report, extract_first=extract)
 
-
-def characterise_and_write(names, found, root, jobs, install, report, cells, extract, settings, shipped, kit,
-                           notes, run_dir):
-    start = time.monotonic()
-
-    # Install only a run of exactly the locked corners, so the committed files always come from one
-    if install and not locked_set(found, shipped):
-        report("char: the corners asked for are not the locked ones, so everything is written under build/")
-        install = False
-    for corner in found:
-        if corner.name in notes:
-            report(f"char: {corner.name}: {notes[corner.name]}")
-
-    shutil.rmtree(run_dir, ignore_errors=True)
-    report(f"char: {len(names)} cells at {', '.join(corner.name for corner in found)}, {jobs} jobs")
-    results = characteriser.characterise(names, found, root, settings, jobs, run_dir, kit, cells_folder=cells,
-                                         report=report, extract_first=extract)
-
-    # Write Liberty for every corner, keeping the tables of the cells not named
-    outputs, libraries = {}, {}
-    everyone = known_cells(cells)
-    others = [name for name in everyone if name not in names]
-    order = everyone + [name for name in names if name not in everyone]
-    for corner in found:
-        folder = Path("lib") if install else Path("build") / "lib"
-        kept = {}
-        if others:
-            earlier = root / folder / liberty.file_name(corner)
-            if not earlier.is_file():
-                earlier = root / "lib" / liberty.file_name(corner)
-            report(f"char: keeping the tables of {', '.join(others)} from {earlier.relative_to(root)}")
-        try:
+        # Write Liberty for every corner, keeping the tables of the cells not named
+        outputs, libraries = {}, {}
+        everyone = known_cells(cells)
+        others = [name for name in everyone if name not in names]
+        order = everyone + [name for name in names if name not in everyone]
+        for corner in found:
+            folder = Path("lib") if install else Path("build") / "lib"
+            kept = {}
             if others:
-                kept = liberty.kept_cells(earlier, corner, settings, others)
-            text = liberty.text(corner, results[corner.name], settings, GENERATOR, kept, order, notes.get(corner.name))
-        except liberty.LibertyError as error:
-            raise CharacteriseError(str(error)) from None
-        outputs[folder / liberty.file_name(corner)] = text
-        libraries[corner.name] = (root / folder / liberty.file_name(corner), text)
-
-    # Hold the limits to a chain of pass stages through every cell of each library
-    depth = pass_depth()
-    kinds = pin_kinds(order, cells)
-    for corner in found:
-        path, text = libraries[corner.name]
-        try:
-            tables = limits.from_library(datasheet.read_library(path, corner.name, text), kinds)
-            slews = limits.chain(tables, settings, depth, corner.name)
-        except (datasheet.DatasheetError, limits.LimitError) as error:
-            raise CharacteriseError(f"the limits do not close over a chain of {depth} pass stages: {error}") from None
-        report(f"char: {corner.name}: a chain of {depth} pass stages at max_capacitance gives slews of "
-               f"{', '.join(f'{slew:.3f}' for slew in slews)} ns")
-
-    # Add the typical library's delays to each Verilog view
-    base = typical(shipped)
-    if base is None or base.name not in libraries:
-        report("char: the locked typical corner is not among those asked for, so the Verilog views are left as "
-               "they are")
-    else:
-        try:
-            path, text = libraries[base.name]
-            typical_library = datasheet.read_library(path, base.name, text)
-        except datasheet.DatasheetError as error:
-            raise CharacteriseError(str(error)) from None
-        for name in names:
+                earlier = root / folder / liberty.file_name(corner)
+                if not earlier.is_file():
+                    earlier = root / "lib" / liberty.file_name(corner)
+                report(f"char: keeping the tables of {', '.join(others)} from {earlier.relative_to(root)}")
             try:
-                circuit = schematic.read(cells / name / f"{name}.cdl")
-                text = verilog_view(name, function_model(name, circuit, cells))
-            except (BuildError, schematic.SchematicError) as error:
+                if others:
+                    kept = liberty.kept_cells(earlier, corner, settings, others)
+                text = liberty.text(corner, results[corner.name], settings, GENERATOR, kept, order,
+                                    notes.get(corner.name))
+            except liberty.LibertyError as error:
                 raise CharacteriseError(str(error)) from None
-            text = with_specify(name, text, typical_library, settings)
-            outputs[Path("build") / "verilog" / f"{name}.v"] = text
-            if install:
-                outputs[Path("verilog") / f"{name}.v"] = text
+            outputs[folder / liberty.file_name(corner)] = text
+            libraries[corner.name] = (root / folder / liberty.file_name(corner), text)
 
-    # Write the datasheets from the same libraries
-    folder = Path("doc") / "datasheets" if install else Path("build") / "datasheets"
-    outputs.update(datasheets(names, root, cells, libraries, folder))
+        # Hold the limits to a chain of pass stages through every cell of each library
+        depth = pass_depth()
+        kinds = pin_kinds(order, cells)
+        for corner in found:
+            path, text = libraries[corner.name]
+            try:
+                tables = limits.from_library(datasheet.read_library(path, corner.name, text), kinds)
+                slews = limits.chain(tables, settings, depth, corner.name)
+            except (datasheet.DatasheetError, limits.LimitError) as error:
+                raise CharacteriseError(f"the limits do not close over a chain of {depth} pass stages: "
+                                        f"{error}") from None
+            report(f"char: {corner.name}: a chain of {depth} pass stages at max_capacitance gives slews of "
+                   f"{', '.join(f'{slew:.3f}' for slew in slews)} ns")
 
-    try:
-        write_all(outputs, root)
-    except InstallError as error:
-        raise CharacteriseError(str(error)) from None
-    for relative in sorted(outputs):
-        report(f"char: wrote {relative}")
-    shutil.rmtree(run_dir, ignore_errors=True)
-    elapsed = time.monotonic() - start
-    report(f"char: {len(names)} cells at {len(found)} corners in {elapsed:.1f} s on {jobs} jobs")
-    return sorted(outputs), elapsed
+        # Add the typical library's delays to each Verilog view
+        base = typical(shipped)
+        if base is None or base.name not in libraries:
+            report("char: the locked typical corner is not among those asked for, so the Verilog views are left as "
+                   "they are")
+        else:
+            try:
+                path, text = libraries[base.name]
+                typical_library = datasheet.read_library(path, base.name, text)
+            except datasheet.DatasheetError as error:
+                raise CharacteriseError(str(error)) from None
+            for name in names:
+                try:
+                    circuit = schematic.read(cells / name / f"{name}.cdl")
+                    text = verilog_view(name, function_model(name, circuit, cells))
+                except (BuildError, schematic.SchematicError) as error:
+                    raise CharacteriseError(str(error)) from None
+                text = with_specify(name, text, typical_library, settings)
+                outputs[Path("build") / "verilog" / f"{name}.v"] = text
+                if install:
+                    outputs[Path("verilog") / f"{name}.v"] = text
+
+        # Write the datasheets from the same libraries
+        folder = Path("doc") / "datasheets" if install else Path("build") / "datasheets"
+        outputs.update(datasheets(names, root, cells, libraries, folder))
+
+        try:
+            write_all(outputs, root)
+        except InstallError as error:
+            raise CharacteriseError(str(error)) from None
+        for relative in sorted(outputs):
+            report(f"char: wrote {relative}")
+        shutil.rmtree(run_dir, ignore_errors=True)
+        elapsed = time.monotonic() - start
+        report(f"char: {len(names)} cells at {len(found)} corners in {elapsed:.1f} s on {jobs} jobs")
+        return sorted(outputs), elapsed
 
 
 def parse_temperatures(text):
