@@ -27,13 +27,13 @@ The first review read the requirements and the first plan and backed its finding
    * - R2
      - serious
      - ks_ppg_1's single-rail pass output reaches only 0.49 V in 1 ns at mos_ss, 1.08 V, -40 C, so a converter behind a 200 um wire never switches. Signoff drives ideal inputs and cannot see it.
-     - The output is restored inside the cell. A chained bench (ks_ppg_1, the wire, ks_regen_1, ks_xor2_1) runs at every corner, and the planted REGEN pMOS fault must fail it. S2 drops the reduced-levels alternative.
-     - pending ``plan:cell:ks_ppg_1``, ``plan:study:chained_converter``, ``plan:fault:regen_pmos_both``
+     - The output is restored inside the cell (E1). A chained bench (ks_ppg_1, the wire, ks_regen_1, ks_xor2_1) runs at every corner. The planted REGEN pMOS fault is caught by LVS and by ks_regen_1's swing row, since a layout fault leaves nothing for ``signoff extract`` to match (E4). S2 drops the reduced-levels alternative.
+     - spec rows ``ks_ppg_1_swing``, ``chained_converter_low``, ``chained_converter_high`` and ``chained_converter_delay``; fault entries ``regen_pmos_layout`` and ``regen_pmos_swing``
    * - R3
      - serious
      - With X and 2X both high and opposite data, ks_ppg_1 settles at 0.19 V (typical) and 0.14 V (slow), outside signoff's 10% logic band, so the clean cell fails logic and the X/2X fault has no passing baseline.
-     - ks_ppg_1 states ``legal = "!(X & X2)"`` and its Verilog gives x in that state.
-     - pending ``plan:cell:ks_ppg_1``, ``plan:fault:ppg_x2x_swap``
+     - ks_ppg_1 states ``!(X & X2)`` in its legal expression and its Verilog gives x in that state.
+     - ``tests/test_build.py`` (the function check over legal states), signoff's ``logic`` check of ks_ppg_1; fault entry ``ppg_select_swap``
    * - R4
      - serious
      - The router refuses to write a tile with a short, so the merged-track fault stops before LVS runs, and a crash is no catch.
@@ -63,7 +63,7 @@ The first review read the requirements and the first plan and backed its finding
      - minor
      - The X/2X cell patch leaves the cell Verilog untouched, so the Icarus product cannot fail, and nothing holds the tile's SPICE to its Verilog.
      - Two faults, the cell patch for logic and an instance swap in the mult8 description for the exhaustive product, and a test that compares the tile's SPICE and Verilog pin by pin.
-     - pending ``plan:fault:ppg_x2x_swap``, ``plan:fault:mult8_x2x_swap``, ``plan:tool:tiler``
+     - fault entry ``ppg_select_swap``; pending ``plan:fault:mult8_x2x_swap``, ``plan:tool:tiler``
    * - R10
      - minor
      - Widths under 0.30 um hold no contact, and widths past one finger change a slice's width after the bit pitch is fixed.
@@ -102,8 +102,8 @@ Cases S3 and S4 were simulated on the ks_xor2_1 schematic with ``python3 studies
    * - S2
      - serious, by reasoning from R2's figures
      - With reduced ``levels``, OpenROAD may buffer a ks_ppg_1 output with a kit buffer that its high level cannot switch at mos_ss, 1.08 V, -40 C, since the resizer reads only Liberty.
-     - Not built yet. The reduced-levels option is dropped. ks_ppg_1 restores its output to full swing inside the cell, and its swing is checked at the slow corner and -40 C.
-     - pending ``plan:cell:ks_ppg_1``
+     - The reduced-levels option is dropped. ks_ppg_1 restores its output to full swing inside the cell and drives it with an inverter (E1), and its swing is checked at the slow corner at -40 C and 125 C.
+     - spec rows ``ks_ppg_1_swing`` and ``ks_ppg_1_swing_150c``
    * - S3
      - serious, measured
      - One ks_xor2_1 stage with A and A_N driven by sg13g2_inv_1 and 40 fF on each rail is 26% (rise) and 52% (fall) slower than the inverter delay at the reference load plus the ramp-driven cell delay at typical, and 32% and 56% slower at the slow corner and -40 C. Pin A draws 18.0 fF at 40 fF against 4.6 fF at 5 fF (typical). Even at 5 fF the sum is 4% to 22% low.
@@ -390,6 +390,46 @@ The committed Liberty of ks_xor2_1 passed signoff, but a library user met seven 
      - A named-cell run keeps every other cell's group from the file it rewrites, and stops when those tables are missing or were taken with other axes or another edge.
      - ``tests/test_characteriser.py::test_named_cell_run_keeps_every_other_cells_tables``; ``tests/test_liberty.py`` kept-cell cases
 
+Review of the speed direction
+-----------------------------
+
+One review read the plan after it took its speed direction from schematic sweeps (wide pass devices, chains that end in a driven stage, chain-aware sizing and the other rail's load) and backed each finding with ngspice runs on schematics with the kit's models. The plan was changed for all five. None of the five parts is built yet, so each waits under its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 35 20
+
+   * - id
+     - severity
+     - failing case
+     - resolution
+     - covered by
+   * - T1
+     - serious
+     - A restored output characterised with its other rail at one fixed 40 fF is wrong wherever the other rail carries another load. For 1.48 um pass devices and a 0.30 um REGEN pair at the slow corner and -40 C, Y's rise was 55% above the table with both rails at 10 fF and 149% above it at 2 fF.
+     - Not built yet. Restored outputs get ``related_output_pin`` and a third index, ``related_out_total_output_net_capacitance``, kept only where it moves a table by more than 5%, and the characterisation is timed again.
+     - pending ``plan:char:other_rail_load``
+   * - T2
+     - serious
+     - A held high output before a switching stage fell by 0.65 V to 0.74 V at every depth from one stage to four, and only a wider REGEN pMOS reduced it (0.35 V at 2.24 um). Depth does not bound it.
+     - Not built yet. The disturbance limit is the receiving gates' switching threshold at the slow corner and -40 C less a stated margin, held by each pass output's ``max_capacitance`` and ``max_fanout`` and by sizing with the REGEN width free.
+     - pending ``plan:study:chain``, ``plan:char:pass_output_limits``, ``plan:tool:sizing``
+   * - T3
+     - moderate
+     - The fastest chain figure ends in a driven XOR2 that is not in the cell set, and a stand-in of ks_regen_1 at a chain's end gave only 0.88 and 0.94 times the kit chain's delay, because it reads the slow rising rail alone.
+     - Not built yet. The chain bench measures the drawn ks_regen_1 as a chain's end and, where it is too slow, makes the case for a driven-output second drive of the same cell.
+     - pending ``plan:study:chain``
+   * - T4
+     - minor
+     - A chain of four stages is slower than any single cell, so the worse of two raw delays is always the chain's, and each vector needs four transients.
+     - Not built yet. Each bench is divided by its kit reference and the worse ratio is the cost. Constraints are checked on ranked vectors in order, and the report counts the transients.
+     - pending ``plan:tool:sizing``
+   * - T5
+     - minor
+     - The 4x4 array's cases left out the legal -0 digit, (X, X2, NEG) = (0, 0, 1).
+     - Not built yet. Every legal state is enumerated, 16 times 6 to the 4th, 20,736 cases. ks_ppg_1 gives NEG for the -0 digit and its swing deck holds that state (``tests/test_swing_deck.py``).
+     - pending ``plan:tile:array4x4``
+
 Review of the Liberty repairs
 -----------------------------
 
@@ -504,3 +544,58 @@ Findings of the second user review
      - The README's own example ``knit-slice char --corner typ,slow --temp -40,27,125`` stopped in argparse with "expected one argument", because a value that starts with a minus sign is taken for an option.
      - The command joins ``--temp`` to such a value before argparse reads it.
      - ``tests/test_char_command.py::test_a_temperature_list_that_starts_with_a_minus_sign_is_read``
+
+Findings while drawing ks_ppg_1 and ks_regen_1
+----------------------------------------------
+
+These came up while ks_ppg_1 and ks_regen_1 were designed, drawn and signed off, and the chained converter bench was written. The schematic figures come from ngspice runs on the cells' schematics with kit inverters driving and loading them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 35 20
+
+   * - id
+     - severity
+     - failing case
+     - resolution
+     - covered by
+   * - E1
+     - serious
+     - A single-rail nMOS pass node of the PPG reached 0.53 V at mos_ss, 1.08 V, -40 C, and an inverter with a pMOS keeper behind it took about 3 ns to switch, or never switched with a skewed inverter. A trickle pull-up made it switch in 0.19 to 0.28 ns, but drew 8 to 21 uA in every cell whose node was low and held that low at 22 to 62 mV.
+     - ks_ppg_1 steers A or B and their complements onto an inner pair restored by a REGEN pair, so one side is always pulled fully low. Two series pMOS and one nMOS give the zero digit, the restored pair steers NEG or NEG_N through a second pass network with its own REGEN pair, and an inverter drives PP. It has 17 transistors against the RPL paper's 10, and A, B and NEG arrive as dual-rail pairs. A transmission-gate negation of 15 transistors was simulated first, but no placement was found whose Metal1 and poly wiring lets M, M_N and the gate's output cross within one row. The second pass network takes M and M_N on gates alone.
+     - spec rows ``ks_ppg_1_swing`` and ``ks_ppg_1_swing_150c``, ``chained_converter_low`` and ``chained_converter_high``; ``doc/transistor_counts.md``
+   * - E2
+     - serious
+     - The chain check held every driven output at the settings' 0.15 pF, where ks_regen_1's Y rose in 0.61 ns against the chain's start of 0.15 ns, so ``knit-slice char`` stopped. No cell had a driven output before.
+     - A ``cell.toml`` may give an output its own ``max_capacitance``, inside its kind's load axis and limit. Liberty and the datasheet carry it, and the chain check holds each driven output at its own value. ks_regen_1's outputs and ks_ppg_1's PP carry the load up to which their slews stay within the chain's start at every corner.
+     - ``tests/test_limits.py::test_driven_output_is_held_at_its_own_max_capacitance``, ``tests/test_characteriser.py::test_own_max_capacitance_must_lie_inside_its_kind``, ``tests/test_cell.py``, ``tests/test_liberty.py::test_an_output_with_its_own_limit_keeps_it``
+   * - E3
+     - minor
+     - ks_regen_1's REGEN pair latches, so its outputs leave the low state only when A reaches 0.79 V to 0.90 V and leave the high state when A falls to 0.50 V to 0.58 V, on the schematic across the corners.
+     - Kept, since every planned driver of A swings rail to rail and the hysteresis suits a receiver at the end of a long wire. Two spec rows state the levels that it reads from either state at every corner, and its datasheet prints them.
+     - spec rows ``ks_regen_1_swing_input_low`` and ``ks_regen_1_swing_input_high`` on ``benches/regen_levels.sp``
+   * - E4
+     - minor
+     - With a REGEN pMOS removed from the layout only, ``signoff extract`` refuses the cell, since the layout no longer matches, so a study that reads ``build/extracted`` cannot run on the fault. signoff's spec check simulates the faulty layout itself.
+     - The fault has two entries with one patch, one caught by LVS and one by the spec row ``ks_regen_1_swing``, whose deck ends by returning A low through a transient. A deck that started from the operating point alone could find the missing pull-up's level there.
+     - fault entries ``regen_pmos_layout`` and ``regen_pmos_swing``; ``tests/test_swing_deck.py::test_walk_holds_every_legal_state_and_returns_to_the_first``
+   * - E5
+     - minor
+     - The chained converter's delay limit of 1.2 ns is a guard about a third above the schematic's 0.89 ns at the slow corner and -40 C, not a budget that the multiplier's path sets.
+     - Kept as a guard and said so in the configuration. A budget waits for the path timing study of the routed multiplier.
+     - spec row ``chained_converter_delay``; pending ``plan:study:path_timing``
+   * - E6
+     - minor
+     - The block's netlist check asked every ks cell with inputs for a legal expression, and ks_regen_1, whose only input is one gate input, has none.
+     - The check asks for one only where a cell has a pass input or a dual-rail input pair.
+     - ``tests/test_check_netlist.py``
+   * - E7
+     - serious
+     - ks_ppg_1 has 24 legal states and 56 input changes. In one ngspice run of all 408 screening copies at one corner, the run had not finished after six minutes. Every one of the 56 changes then came within 5% of the slowest at some screened point, so all 1,400 table copies were due at every corner, about 22 minutes of one core each.
+     - A run holds at most 48 copies, split in a fixed order that does not depend on the machine, and side states whose screened delays all lie within 1% of each other share the slowest one's tables. ks_ppg_1 then tables 18 to 20 changes per corner. The whole library took 417 s on 8 jobs and 3,006 s of ngspice time in one run of ``knit-slice char``, nine tenths of it ks_ppg_1. signoff's arcs check passed all 1,251 items of the four cells on those tables.
+     - ``tests/test_characteriser.py::test_portions_split_in_order_by_a_fixed_size``, ``tests/test_characteriser.py::test_states_within_one_percent_share_the_slowest_ones_tables_in_either_order``, ``tests/test_characteriser.py::test_states_just_past_one_percent_keep_their_own_tables``, ``tests/test_char_settings.py``; signoff's ``arcs`` check; pending ``plan:char:budget``
+   * - E8
+     - serious
+     - With an inverter of one finger, ks_ppg_1's PP reached its 0.15 ns chain start only up to 13 fF at the slow corner and 125 C, from NEG at its 0.6 ns limit, while the 200 um wire and ks_regen_1's input load it with about 17 fF.
+     - The output inverter has two fingers, 1.48 um and 2.24 um in all, and the cell is one site wider. PP then keeps within the chain start up to 26 fF at every corner, and its ``max_capacitance`` is 25 fF.
+     - ``PP``'s ``max_capacitance`` in ``cells/ks_ppg_1/cell.toml`` and the Liberty files, checked by the chain check of every ``knit-slice char`` run and ``tests/test_limits.py``

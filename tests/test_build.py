@@ -14,7 +14,7 @@ from knit_slice.views.build import BuildError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
 PLACEMENT = ROOT / "tests" / "cases" / "placement"
-CELLS = ["ks_tapfill_1", "ks_xor2_1"]
+CELLS = ["ks_ppg_1", "ks_regen_1", "ks_tapfill_1", "ks_xor2_1"]
 
 
 def built_views(names, library=True):
@@ -68,7 +68,7 @@ def test_unknown_cell_fails_and_writes_nothing(tmp_path):
     with pytest.raises(BuildError) as caught:
         build.build(["nosuch"], root=tmp_path, log=print)
     assert str(caught.value) == (f"unknown cell nosuch: {ROOT / 'cells' / 'nosuch'} holds no layout.py, CDL and "
-                                 "cell.toml; known cells: ks_tapfill_1, ks_xor2_1")
+                                 "cell.toml; known cells: ks_ppg_1, ks_regen_1, ks_tapfill_1, ks_xor2_1")
     assert_empty(tmp_path)
 
 
@@ -210,7 +210,7 @@ def test_primitive_refusal_fails_and_writes_nothing(tmp_path):
 # Good builds
 
 def test_build_installs_views(tmp_path):
-    print("building both cells with install")
+    print("building every cell with install")
     written = build.build(CELLS, root=tmp_path, log=print, install=True)
     assert sorted(path.as_posix() for path in written) == sorted(built_views(CELLS) + installed_views(CELLS))
     assert files_under(tmp_path) == sorted(built_views(CELLS) + installed_views(CELLS))
@@ -227,7 +227,7 @@ def test_build_installs_views(tmp_path):
 
 
 def test_build_without_install_writes_only_under_build(tmp_path):
-    print("building both cells without install")
+    print("building every cell without install")
     written = build.build(CELLS, root=tmp_path, log=print, install=False)
     assert sorted(path.as_posix() for path in written) == built_views(CELLS)
     assert files_under(tmp_path) == built_views(CELLS)

@@ -30,6 +30,11 @@ FAILURES = [
     ("paper_0.toml", "paper_transistors is a whole number of transistors, not 0"),
     ("paper_true.toml", "paper_transistors is a whole number of transistors, not True"),
     ("paper_22.toml", "paper_transistors is a whole number of transistors, not '22'"),
+    ("limit_of_input.toml", "max_capacitance names A, which is not an output under [pins]"),
+    ("limit_unknown.toml", "max_capacitance names Z, which is not an output under [pins]"),
+    ("limit_zero.toml", "max_capacitance of Y is a load in pF above 0, not 0"),
+    ("limit_text.toml", "max_capacitance of Y is a load in pF above 0, not '0.02'"),
+    ("limit_scalar.toml", "max_capacitance is not a table of output pins and loads in pF"),
 ]
 
 
@@ -40,6 +45,12 @@ def test_good_description():
     assert found.pairs == [("A", "A_N"), ("Y", "Y_N")]
     assert found.pins == {"A": "gate input", "A_N": "gate input", "Y": "pass output", "Y_N": "pass output"}
     assert (found.functions, found.paper_transistors) == ({"Y": "A", "Y_N": "!A"}, None)
+    assert found.max_capacitance == {}
+
+
+def test_output_load_limit_is_read():
+    print("reading limit_good.toml, which limits Y alone")
+    assert cell.read(CASES / "limit_good.toml", "ks_case_1").max_capacitance == {"Y": 0.02}
 
 
 @pytest.mark.parametrize("name, sites, kind", [("ks_xor2_1", 8, "core"), ("ks_tapfill_1", 2, "spacer")])

@@ -137,7 +137,8 @@ def test_two_runs_in_one_checkout_extract_and_simulate_apart(fakes):
             targets = [call[call.index("--to") + 1] for call in extractions if folder + "/" in " ".join(call)]
             assert targets == [f"{folder}/extracted"], extractions
             includes = [call[3:] for call in runs if call[2].startswith(folder + "/")]
-            assert len(includes) == 1 and includes[0] == [f"{folder}/extracted/ks_xor2_1.spice"], runs
+            assert len(includes) == 1 and len(includes[0]) == 1, runs
+            assert includes[0][0].startswith(f"{folder}/extracted/") and includes[0][0].endswith(".spice"), runs
     finally:
         for process in (first, second):
             process.send_signal(signal.SIGINT)

@@ -204,8 +204,19 @@ def test_reference_without_its_load_fails(tmp_path):
 
 def test_transient_with_an_extra_or_missing_key_fails(tmp_path):
     print("reading transient tables with a stop added and with settle removed")
-    fails(tmp_path, put(("transient", "stop"), 4.0), "transient holds exactly a start, a settle and a max_step")
-    fails(tmp_path, drop(("transient", "settle")), "transient holds exactly a start, a settle and a max_step")
+    fails(tmp_path, put(("transient", "stop"), 4.0), "transient holds exactly a start, a settle, a max_step and copies")
+    fails(tmp_path, drop(("transient", "settle")), "transient holds exactly a start, a settle, a max_step and copies")
+
+
+@pytest.mark.parametrize("value", [0, -1, 2.5, True, "48"])
+def test_copies_that_is_not_a_whole_number_above_zero_fails(tmp_path, value):
+    print(f"reading transient.copies = {value!r}")
+    fails(tmp_path, put(("transient", "copies"), value), "transient.copies is not a whole number above 0")
+
+
+def test_one_copy_per_deck_reads(tmp_path):
+    print("reading transient.copies = 1, the least")
+    assert settings.read(variant(tmp_path, put(("transient", "copies"), 1))).copies == 1
 
 
 @pytest.mark.parametrize("path, value", [(("reference", "slew"), 1.01), (("reference", "load"), 0.05)],
@@ -291,6 +302,25 @@ def test_bad_waveform_fails(tmp_path, points, problem):
 def test_side_state_share_outside_zero_to_one_fails(tmp_path, value):
     print(f"reading side_states.within = {value!r}")
     fails(tmp_path, put(("side_states", "within"), value), "side_states.within is")
+
+
+def test_side_states_with_an_extra_key_fails(tmp_path):
+    print("reading side_states with a third share")
+    fails(tmp_path, put(("side_states", "near"), 0.02), "side_states holds exactly the shares within and same")
+
+
+@pytest.mark.parametrize("value, problem", [(0, "side_states.same is not a positive number"),
+                                            (-0.01, "side_states.same is not a positive number"),
+                                            (0.05, "side_states.same 0.05 is not below side_states.within 0.05"),
+                                            (0.0501, "side_states.same 0.0501 is not below side_states.within 0.05")])
+def test_same_share_not_below_within_fails(tmp_path, value, problem):
+    print(f"reading side_states.same = {value!r} against within 0.05")
+    fails(tmp_path, put(("side_states", "same"), value), re.escape(problem))
+
+
+def test_same_share_just_below_within_reads(tmp_path):
+    print("reading side_states.same = 0.0499, just below within")
+    assert settings.read(variant(tmp_path, put(("side_states", "same"), 0.0499))).same == 0.0499
 
 
 @pytest.mark.parametrize("path, value, problem", [

@@ -65,6 +65,28 @@ def test_a_state_more_than_five_percent_faster_everywhere_is_not_tabled():
         assert tabled_sides(arc, delays, 0.05) == [when for when in whens if when in (slowest, fastest)]
 
 
+def sharing(arc, rise, fall, share=0.01):
+    return characteriser.shared_tables(arc, screened(arc, rise, fall), list(arc.sides), share)
+
+
+def test_states_within_one_percent_share_the_slowest_ones_tables_in_either_order():
+    print("screening two side states of B to Y that differ by 0.9% at one point, in both orders")
+    arc = xor2_arc("B", "Y")
+    first, second = list(arc.sides)
+    near = [[100, 100, 100, 100, 100], [100, 100, 99.1, 100, 100]]
+    fall = [[50] * 5, [50] * 5]
+    assert sharing(arc, near, fall) == {first: first, second: first}
+    assert sharing(arc, near[::-1], fall) == {first: second, second: second}
+
+
+def test_states_just_past_one_percent_keep_their_own_tables():
+    print("screening two side states of B to Y that differ by 1.1% at one point of the fall")
+    arc = xor2_arc("B", "Y")
+    first, second = list(arc.sides)
+    rise = [[100] * 5, [100] * 5]
+    assert sharing(arc, rise, [[50] * 5, [50, 50, 50, 50, 49.45]]) == {first: first, second: second}
+
+
 def test_unequal_screening_fails():
     print("screening one case at fewer points than the other")
     arc = xor2_arc("B", "Y")
@@ -389,7 +411,7 @@ def test_failed_measurement_fails_the_run_and_writes_nothing(tmp_path, monkeypat
     with pytest.raises(CharacteriseError) as caught:
         library.run(["ks_xor2_1"], typical, root=root, jobs=1, cells=ROOT / "cells", extract=False)
     message = str(caught.value)
-    assert message.startswith(f"{stage} failed: {stage if stage == 'tables' else 'screen'}_typ_1p20V_27C_ks_xor2_1: "
+    assert message.startswith(f"{stage} failed: {stage if stage == 'tables' else 'screen'}_typ_1p20V_27C_ks_xor2_1_0: "
                               f"measurement failed: "), message
     assert measurement in message
     assert "\n" not in message
@@ -425,8 +447,11 @@ def named_root(tmp_path, libraries=True):
     return root
 
 
+KEPT = ["ks_ppg_1", "ks_regen_1", "ks_xor2_1"]
+
+
 def test_named_cell_run_keeps_every_other_cells_tables(tmp_path):
-    print("characterising ks_tapfill_1 alone at the locked corners and keeping ks_xor2_1's committed tables")
+    print("characterising ks_tapfill_1 alone at the locked corners and keeping the other cells' committed tables")
     root = named_root(tmp_path)
     written, _ = library.run(["ks_tapfill_1"], library.locked(root), root=root, jobs=1, cells=root / "cells",
                              extract=False)
@@ -434,18 +459,57 @@ def test_named_cell_run_keeps_every_other_cells_tables(tmp_path):
         f"lib/{path.name}" for path in (ROOT / "lib").glob("*.lib"))
     for path in (ROOT / "lib").glob("*.lib"):
         before, after = parse_liberty(path.read_text()), parse_liberty((root / "lib" / path.name).read_text())
-        assert [str(cell.args[0]) for cell in after.get_groups("cell")] == ["ks_tapfill_1", "ks_xor2_1"]
-        old = [cell for cell in before.get_groups("cell") if str(cell.args[0]) == "ks_xor2_1"]
-        new = [cell for cell in after.get_groups("cell") if str(cell.args[0]) == "ks_xor2_1"]
-        assert str(old[0]) == str(new[0]), path.name
-    assert not (root / "verilog" / "ks_xor2_1.v").exists()
-    assert not (root / "doc" / "datasheets" / "ks_xor2_1.md").exists()
+        assert [str(cell.args[0]) for cell in after.get_groups("cell")] == sorted(KEPT + ["ks_tapfill_1"])
+        for name in KEPT:
+            old = [cell for cell in before.get_groups("cell") if str(cell.args[0]) == name]
+            new = [cell for cell in after.get_groups("cell") if str(cell.args[0]) == name]
+            assert str(old[0]) == str(new[0]), (path.name, name)
+    for name in KEPT:
+        assert not (root / "verilog" / f"{name}.v").exists()
+        assert not (root / "doc" / "datasheets" / f"{name}.md").exists()
 
 
 def test_named_cell_run_without_earlier_tables_fails(tmp_path):
-    print("characterising ks_tapfill_1 alone where no Liberty holds ks_xor2_1's tables")
+    print("characterising ks_tapfill_1 alone where no Liberty holds the other cells' tables")
     root = named_root(tmp_path, libraries=False)
-    with pytest.raises(CharacteriseError, match="the earlier tables of ks_xor2_1 cannot be read .*; characterise "
-                                                "every cell$"):
+    with pytest.raises(CharacteriseError, match=f"the earlier tables of {', '.join(KEPT)} cannot be read .*; "
+                                                "characterise every cell$"):
         library.run(["ks_tapfill_1"], library.locked(root), root=root, jobs=1, cells=root / "cells", extract=False)
     assert list((root / "lib").iterdir()) == []
+
+
+@pytest.mark.parametrize("value, inside", [(0.0011, True), (0.001, False), (0.15, True), (0.1501, False)])
+def test_own_max_capacitance_must_lie_inside_its_kind(tmp_path, value, inside):
+    found = settings_file.read()
+    print(f"limiting a driven output to {value} pF, against loads above {found.loads['driven output'][0]} pF "
+          f"and a driven output limit of {found.max_capacitance['driven output']} pF")
+    path = tmp_path / "cell.toml"
+    path.write_text('function = "buffer"\nsites = 2\nclass = "core"\n[pins]\nA = "gate input"\n'
+                    f'Y = "driven output"\n[functions]\nY = "A"\n[max_capacitance]\nY = {value}\n')
+    prepared = {"ks_case_1": characteriser.Prepared(cell_description.read(path, "ks_case_1"), None, None)}
+    if inside:
+        characteriser.check_load_limits(prepared, found)
+    else:
+        with pytest.raises(characteriser.CharacteriseError, match=f"max_capacitance of Y is {value:g} pF, outside"):
+            characteriser.check_load_limits(prepared, found)
+
+
+@pytest.mark.parametrize("count, size, parts", [(48, 48, [48]), (49, 48, [48, 1]), (97, 48, [48, 48, 1]),
+                                                (1, 48, [1]), (3, 1, [1, 1, 1])])
+def test_portions_split_in_order_by_a_fixed_size(count, size, parts):
+    print(f"splitting {count} copies into decks of at most {size}")
+    copies = list(range(count))
+    found = characteriser.portions(copies, size)
+    assert [len(part) for part in found] == parts
+    assert [item for part in found for item in part] == copies
+
+
+@pytest.mark.parametrize("failures, expected", [
+    ("deck_0: measurement failed: a", "deck_0: measurement failed: a"),
+    ("deck_0: measurement failed: a\ndeck_1: measurement failed: b",
+     "deck_0: measurement failed: a (and 1 more run failed)"),
+    ("deck_0: x\ndeck_1: y\ndeck_2: z", "deck_0: x (and 2 more runs failed)"),
+])
+def test_failures_of_several_runs_end_in_one_line(failures, expected):
+    print(f"folding {failures.count(chr(10)) + 1} failed runs into one line")
+    assert characteriser.one_line(failures) == expected

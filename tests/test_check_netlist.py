@@ -38,24 +38,31 @@ def test_good_netlist_passes(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == f"check_netlist: reading {CASES / 'good.v'}"
+    assert lines[1] == ("check_netlist: 16 instances, 3 of them library cells with a legal expression "
+                        "and 1 with unpaired gate inputs alone, which need none")
     assert lines[-1] == ("check_netlist: passed: 16 values of x, parity and parity_n right on each, "
                          "and 3 library instances on legal rail states throughout")
     bench = (tmp_path / "run" / "ks_block_check.v").read_text()
-    assert "(dut.\\chain/stage0 .A ^ dut.\\chain/stage0 .A_N) & (dut.\\chain/stage0 .B ^ dut.\\chain/stage0 .B_N)" \
-        in bench
+    assert "(~(dut.\\chain/ppg0 .X & dut.\\chain/ppg0 .X2))" in bench
+    assert "(dut.\\chain/ppg0 .NEG ^ dut.\\chain/ppg0 .NEG_N)" in bench
+    assert "regen0" not in bench
 
 
 # Faulty netlists, each made from good.v by replacing one piece of text
 OUTPUT5 = " sg13g2_buf_1 output5 (.A(p),\n"
 STAGE2_A_N = "    .A_N(\\x_false[3] ),\n"
+PPG_LEGAL = "!(X & X2) & (A ^ A_N) & (B ^ B_N) & (NEG ^ NEG_N)"
 FAULTS = {
     "illegal_rail": ([("    .A_N(\\x_false[2] ),", "    .A_N(\\x_false[1] ),")],
                      "x=0010: instance stage1 (ks_xor2_1) sees A=0 A_N=0 B=1 B_N=0, "
                      "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
     "floating_rail": ([(" wire p;\n", " wire p;\n wire open;\n"),
-                       ("    .A_N(\\x_false[0] ),", "    .A_N(open),")],
-                      "x=0000: instance chain/stage0 (ks_xor2_1) sees A=0 A_N=z B=0 B_N=1, "
-                      "which its legal expression (A ^ A_N) & (B ^ B_N) does not allow"),
+                       ("    .A_N(\\x_false[1] ),", "    .A_N(open),")],
+                      "x=0000: instance chain/ppg0 (ks_ppg_1) sees X=1 X2=0 A=0 A_N=z B=0 B_N=1 NEG=0 NEG_N=1, "
+                      f"which its legal expression {PPG_LEGAL} does not allow"),
+    "both_selects_high": ([("    .X2(low));", "    .X2(high));")],
+                          "x=0000: instance chain/ppg0 (ks_ppg_1) sees X=1 X2=1 A=0 A_N=1 B=0 B_N=1 NEG=0 NEG_N=1, "
+                          f"which its legal expression {PPG_LEGAL} does not allow"),
     "wrong_output": ([(" sg13g2_buf_1 output6 (.A(p_n),", " sg13g2_buf_1 output6 (.A(p),")],
                      "x=0000: parity_n is 0, not 1"),
     "contended_output": ([(" wire p;\n", " wire p;\n wire clash;\n"),
@@ -136,9 +143,11 @@ def test_check_fails_without_the_kit(tmp_path):
 # Library and instances
 
 
-def library(legal="(A ^ A_N) & (B ^ B_N)"):
+def library(legal="(A ^ A_N) & (B ^ B_N)", regen_legal=None, regen_needs_legal=False):
     pins = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
-    return {"ks_xor2_1": {"pins": pins, "inputs": pins[:4], "legal": legal, "model": None}}
+    return {"ks_xor2_1": {"pins": pins, "inputs": pins[:4], "needs_legal": True, "legal": legal, "model": None},
+            "ks_regen_1": {"pins": ["A", "Y", "Y_N"], "inputs": ["A"], "needs_legal": regen_needs_legal,
+                           "legal": regen_legal, "model": None}}
 
 
 def test_library_reads_the_legal_expression_and_inputs():
@@ -146,7 +155,45 @@ def test_library_reads_the_legal_expression_and_inputs():
     cells = checker.read_library()
     assert cells["ks_xor2_1"]["legal"] == "(A ^ A_N) & (B ^ B_N)"
     assert cells["ks_xor2_1"]["inputs"] == ["A", "A_N", "B", "B_N"]
+    assert cells["ks_xor2_1"]["needs_legal"]
+    assert cells["ks_ppg_1"]["legal"] == PPG_LEGAL
+    assert cells["ks_ppg_1"]["needs_legal"]
+    assert cells["ks_regen_1"]["inputs"] == ["A"]
+    assert not cells["ks_regen_1"]["needs_legal"]
     assert cells["ks_tapfill_1"]["inputs"] == []
+
+
+def case_library(folder, pins, pairs):
+    """A sign-off configuration of one cell, ks_case_1, with the given pins and pairs."""
+    (folder / "cells" / "ks_case_1").mkdir(parents=True)
+    lines = [f"pairs = {pairs!r}".replace("'", '"'), "", "[pins]"]
+    lines += [f'{pin} = "{kind}"' for pin, kind in pins.items()]
+    (folder / "cells" / "ks_case_1" / "cell.toml").write_text("\n".join(lines) + "\n")
+    signoff = folder / "knit_slice.toml"
+    signoff.write_text('[library]\ncells = ["ks_case_1"]\nverilog = "verilog/{cell}.v"\n')
+    return signoff
+
+
+@pytest.mark.parametrize("pins, pairs, needed", [
+    ({"A": "gate input", "Y": "driven output", "Y_N": "driven output"}, [["Y", "Y_N"]], False),
+    ({"A": "gate input", "A_N": "gate input", "Y": "driven output"}, [["A", "A_N"]], True),
+    ({"A": "pass input", "Y": "driven output"}, [], True),
+])
+def test_library_needs_a_legal_expression_for_pass_or_paired_inputs(tmp_path, monkeypatch, pins, pairs, needed):
+    print(f"reading a cell with pins {pins} and pairs {pairs}, which {'needs' if needed else 'needs no'} "
+          "legal expression")
+    signoff = case_library(tmp_path, pins, pairs)
+    monkeypatch.setattr(checker, "ROOT", tmp_path)
+    assert checker.read_library(signoff)["ks_case_1"]["needs_legal"] is needed
+
+
+@pytest.mark.parametrize("pairs", ["A A_N", [["A"]], [["A", "A_N", "Y"]], [["A", "B"]]])
+def test_library_fails_on_garbled_pairs(tmp_path, monkeypatch, pairs):
+    print(f"reading a cell with pairs {pairs!r}, which should fail")
+    signoff = case_library(tmp_path, {"A": "gate input", "A_N": "gate input", "Y": "driven output"}, pairs)
+    monkeypatch.setattr(checker, "ROOT", tmp_path)
+    with pytest.raises(checker.CheckError, match="pairs is not a list of two pins each"):
+        checker.read_library(signoff)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -164,7 +211,7 @@ def test_library_fails_on_a_missing_or_garbled_configuration(tmp_path, text, mes
 
 
 @pytest.mark.parametrize("legal, message", [
-    (None, "ks_xor2_1 has inputs but no legal expression"),
+    (None, "ks_xor2_1 has pass or dual-rail inputs but no legal expression"),
     ("(A ^ A_N) & (B ^ Y)", "the legal expression of ks_xor2_1 names Y, which is not one of its inputs"),
     ("(A ^ A_N) & (B ^", "a missing operand"),
 ])
@@ -173,6 +220,27 @@ def test_instances_fail_on_a_wrong_legal_expression(legal, message):
     netlist = checker.read_netlist(CASES / "good.v")
     with pytest.raises(checker.CheckError, match=re.escape(message)):
         checker.checked_instances(netlist, library(legal))
+
+
+def test_instances_leave_out_a_cell_of_unpaired_gate_inputs_without_a_legal_expression():
+    print("taking the instances of the good netlist, where ks_regen_1 has no legal expression")
+    netlist = checker.read_netlist(CASES / "good.v")
+    checked = checker.checked_instances(netlist, library())
+    assert [instance.name for instance in checked] == ["stage1", "stage2"]
+
+
+def test_instances_check_a_cell_of_unpaired_gate_inputs_that_has_a_legal_expression():
+    print("taking the instances of the good netlist, with a legal expression given to ks_regen_1")
+    netlist = checker.read_netlist(CASES / "good.v")
+    checked = checker.checked_instances(netlist, library(regen_legal="A | !A"))
+    assert [instance.name for instance in checked] == ["chain/regen0", "stage1", "stage2"]
+
+
+def test_instances_fail_on_a_paired_gate_input_without_a_legal_expression():
+    print("taking the instances of the good netlist, with ks_regen_1 marked as needing a legal expression")
+    netlist = checker.read_netlist(CASES / "good.v")
+    with pytest.raises(checker.CheckError, match="ks_regen_1 has pass or dual-rail inputs but no legal expression"):
+        checker.checked_instances(netlist, library(regen_needs_legal=True))
 
 
 def test_instances_fail_on_a_netlist_without_library_cells():

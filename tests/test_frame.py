@@ -249,3 +249,25 @@ def test_shape_off_the_grid():
     assert problems_with("Metal1.drawing", on) == []
     off = Rect(400, 1000, 560, 1401)
     assert problems_with("Metal1.drawing", off) == [f"Metal1.drawing shape {off} is off the {kit.rule('grid')} nm grid"]
+
+
+def test_shared_width_and_length_of_a_schematic():
+    from pathlib import Path
+    from knit_slice.layout import schematic
+    circuit = schematic.read(Path(__file__).resolve().parent / "cases" / "cdl" / "good.cdl")
+    print("reading the shared widths and length of the case schematic good.cdl")
+    assert frame.shared_width(circuit, ["MN0"]) == 600 and frame.shared_width(circuit, ["MP0"]) == 400
+    assert frame.shared_length(circuit) == 130
+    with pytest.raises(FrameError, match="MN0, MP0 share a strip and must share one width$"):
+        frame.shared_width(circuit, ["MN0", "MP0"])
+
+
+def test_two_gate_lengths_fail(tmp_path):
+    from pathlib import Path
+    from knit_slice.layout import schematic
+    text = (Path(__file__).resolve().parent / "cases" / "cdl" / "good.cdl").read_text()
+    case = tmp_path / "ks_case_1.cdl"
+    case.write_text(text.replace("w=400.00n l=130.00n", "w=400.00n l=150.00n"))
+    print("reading a schematic whose pMOS is 150 nm long and its nMOS 130 nm")
+    with pytest.raises(FrameError, match="all devices must share one length$"):
+        frame.shared_length(schematic.read(case))

@@ -164,6 +164,7 @@ def test_pins_leakage_and_arcs_read_back(written):
     y = group(case, "pin", "Y")
     assert y.get("direction") == "output"
     assert str(y.get("function")).strip('"') == "(!X)"
+    assert float(y.get("max_capacitance")) == written[2].max_capacitance["pass output"]
     arc = timings(y)["X"]
     assert arc.get("timing_sense") == "negative_unate" and arc.get("timing_type") == "combinational"
 
@@ -174,6 +175,15 @@ def test_pins_leakage_and_arcs_read_back(written):
     assert str(z.get("function")).strip('"') == "(A & B)"
     assert sorted(timings(z)) == ["A", "B"]
     assert all(item.get("timing_sense") == "positive_unate" for item in timings(z).values())
+
+
+def test_an_output_with_its_own_limit_keeps_it():
+    found = settings_file.read()
+    print("writing ks_drive_1 with Z limited to 0.02 pF, below the driven output limit")
+    cells = results()
+    cells["ks_drive_1"].outputs[0].max_capacitance = 0.02
+    z = group(group(parse_liberty(liberty.text(CORNER, cells, found, GENERATOR)), "cell", "ks_drive_1"), "pin", "Z")
+    assert float(z.get("max_capacitance")) == 0.02 != found.max_capacitance["driven output"]
 
 
 def test_filler_cell_is_flagged_and_has_no_pins(written):

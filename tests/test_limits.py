@@ -120,3 +120,24 @@ def test_pass_depth_of_zero_fails():
     print("following a chain of no pass stages")
     with pytest.raises(LimitError, match="^the pass depth is 0, not a whole number of stages$"):
         limits.chain([table()], settings_file.read(), 0, "case")
+
+
+def test_driven_output_is_held_at_its_own_max_capacitance():
+    found = settings_file.read()
+    loads = [0.001, 0.006, 0.02, 0.06, 0.15]
+    print("holding a driven output limited to 0.02 pF, whose slew passes the chain's start only past that load")
+    values = [found.chain_start_slew * (1.001 if load > 0.02 else 1.0) for _ in SLEWS for load in loads]
+    driven = Slews("gate input", "driven output", SLEWS, loads, values, "own limit", 0.02)
+    limits.chain([driven, table(add=0.01)], found, 2, "case")
+    driven.max_capacitance = 0.0201
+    with pytest.raises(LimitError, match="own limit gives .* at its max_capacitance, above the chain's start"):
+        limits.chain([driven, table(add=0.01)], found, 2, "case")
+
+
+def test_output_without_its_max_capacitance_fails(tmp_path):
+    print("reading slew tables from a Liberty pin that gives no max_capacitance")
+    text = (ROOT / "lib" / "knit_slice_typ_1p20V_27C.lib").read_text()
+    cut = tmp_path / "knit_slice_typ_1p20V_27C.lib"
+    cut.write_text(text.replace("\n      max_capacitance : 0.015;", "", 1))
+    with pytest.raises(LimitError, match="has no max_capacitance$"):
+        limits.from_library(datasheet.read_library(cut, "typ_1p20V_27C"), kinds())

@@ -161,3 +161,46 @@ def test_antenna_areas_match_a_hand_calculation():
     text = build.draw_cell("ks_xor2_1")[Path("build/lef/ks_xor2_1.lef")]
     assert "ANTENNAGATEAREA 0.1560 LAYER Metal1" in text
     assert "ANTENNADIFFAREA 0.5440 LAYER Metal1" in text
+
+
+PPG_TESTBENCH = """\
+`timescale 1ns / 1ps
+module ks_ppg_1_tb;
+  reg [7:0] inputs;
+  wire pp;
+  integer value;
+  ks_ppg_1 dut (.A(inputs[0]), .A_N(inputs[1]), .B(inputs[2]), .B_N(inputs[3]), .X(inputs[4]), .X2(inputs[5]),
+                .NEG(inputs[6]), .NEG_N(inputs[7]), .PP(pp));
+  initial begin
+    for (value = 0; value < 256; value = value + 1) begin
+      inputs = value;
+      #1 $display("%b %b", inputs, pp);
+    end
+  end
+endmodule
+"""
+
+
+def test_ppg_verilog_gives_x_outside_its_legal_states(tmp_path):
+    print("running cells/ks_ppg_1/ks_ppg_1.v in Icarus over all 256 input states")
+    bench = tmp_path / "ks_ppg_1_tb.v"
+    bench.write_text(PPG_TESTBENCH)
+    simulation = tmp_path / "ks_ppg_1_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(bench),
+                               str(ROOT / "cells" / "ks_ppg_1" / "ks_ppg_1.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0 and compiled.stderr == "", compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(simulation)], capture_output=True, text=True)
+    assert run.returncode == 0 and run.stderr == "", run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == 256
+    legal = 0
+    for line in lines:
+        bits, pp = line.split()
+        a, a_n, b, b_n, x, x2, neg, neg_n = (int(bit) for bit in reversed(bits))
+        if not (x and x2) and a != a_n and b != b_n and neg != neg_n:
+            legal += 1
+            assert pp == str(neg ^ ((x & a) | (x2 & b))), line
+        else:
+            assert pp == "x", line
+    print(f"{legal} legal states gave the product and the other {256 - legal} gave x")
+    assert legal == 24

@@ -27,12 +27,13 @@ AREA = "area"
 NEEDED = {
     "grid": GRID,
     "Act_d": AREA, "M1_d": AREA, "pSD_k": AREA,
+    "Act_b": LENGTH,
     "Cnt_a": LENGTH, "Cnt_b": LENGTH, "Cnt_c": LENGTH, "Cnt_d": LENGTH, "Cnt_e": LENGTH, "Cnt_f": LENGTH,
-    "Gat_a": LENGTH, "Gat_b": LENGTH, "Gat_c": LENGTH,
+    "Gat_a": LENGTH, "Gat_b": LENGTH, "Gat_c": LENGTH, "Gat_d": LENGTH,
     "M1_a": LENGTH, "M1_b": LENGTH, "M1_c1": LENGTH, "M1_e": LENGTH, "M1_e_cr": LENGTH,
     "NW_c": LENGTH, "NW_d": LENGTH, "NW_e": LENGTH,
     "V1_a": LENGTH, "V1_c1": LENGTH, "Vn_a": LENGTH, "Vn_c1": LENGTH,
-    "pSD_c": LENGTH, "pSD_c1": LENGTH, "pSD_d": LENGTH, "pSD_i": LENGTH,
+    "pSD_c": LENGTH, "pSD_c1": LENGTH, "pSD_d": LENGTH, "pSD_i": LENGTH, "pSD_j": LENGTH,
 }
 
 # Bounds on needed rules

@@ -67,10 +67,18 @@ def read_library(path=SIGNOFF):
 
     cells = {}
     for cell in library["cells"]:
-        pins = read_toml(ROOT / "cells" / cell / "cell.toml", "cell description").get("pins", {})
+        description = read_toml(ROOT / "cells" / cell / "cell.toml", "cell description")
+        pins = description.get("pins", {})
         model = ROOT / library["verilog"].format(cell=cell)
         inputs = [pin for pin, kind in pins.items() if kind.endswith("input")]
-        cells[cell] = {"pins": list(pins), "inputs": inputs, "legal": legal.get(cell), "model": model}
+        pairs = description.get("pairs", [])
+        if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2
+                                                  and all(pin in pins for pin in pair) for pair in pairs):
+            raise CheckError(f"{ROOT / 'cells' / cell / 'cell.toml'}: pairs is not a list of two pins each")
+        paired = {pin for pair in pairs for pin in pair}
+        needs_legal = any(pins[pin] == "pass input" or pin in paired for pin in inputs)
+        cells[cell] = {"pins": list(pins), "inputs": inputs, "needs_legal": needs_legal, "legal": legal.get(cell),
+                       "model": model}
     return cells
 
 
@@ -96,8 +104,12 @@ def checked_instances(netlist, cells, source=SIGNOFF):
                              f"which {instance.cell} does not have")
         if not cell["inputs"]:
             continue
+
+        # Pass a cell whose inputs are unpaired gate inputs alone, since it has no illegal input state
         if not cell["legal"]:
-            raise CheckError(f"{source}: {instance.cell} has inputs but no legal expression")
+            if cell["needs_legal"]:
+                raise CheckError(f"{source}: {instance.cell} has pass or dual-rail inputs but no legal expression")
+            continue
         try:
             legal = Expression(cell["legal"], f"{instance.cell} legal")
         except ExpressionError as error:
@@ -261,7 +273,10 @@ def check(netlist_path, run_dir):
     for path in models:
         if not path.is_file():
             raise CheckError(f"{path}: the cell's Verilog model is missing")
-    log(f"{len(netlist.instances)} instances, {len(checked)} of them library cells with a legal expression")
+    free = [instance for instance in netlist.instances
+            if instance.cell in cells and cells[instance.cell]["inputs"] and not cells[instance.cell]["legal"]]
+    log(f"{len(netlist.instances)} instances, {len(checked)} of them library cells with a legal expression "
+        f"and {len(free)} with unpaired gate inputs alone, which need none")
 
     # Write the testbench and the kit models
     try:

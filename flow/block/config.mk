@@ -16,7 +16,7 @@ export SKIP_PIN_SWAP = 1
 
 # Add the library's views
 # This platform takes extra Liberty into LIB_FILES through ADDITIONAL_TYP_LIBS only.
-export ADDITIONAL_LEFS = $(KNIT_ROOT)/lef/ks_xor2_1.lef $(KNIT_ROOT)/lef/ks_tapfill_1.lef
+export ADDITIONAL_LEFS = $(KNIT_ROOT)/lef/ks_xor2_1.lef $(KNIT_ROOT)/lef/ks_ppg_1.lef $(KNIT_ROOT)/lef/ks_regen_1.lef $(KNIT_ROOT)/lef/ks_tapfill_1.lef
 export ADDITIONAL_LIBS = $(KNIT_ROOT)/lib/knit_slice_typ_1p20V_27C.lib
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
-export ADDITIONAL_GDS = $(KNIT_ROOT)/build/gds/ks_xor2_1.gds $(KNIT_ROOT)/build/gds/ks_tapfill_1.gds
+export ADDITIONAL_GDS = $(KNIT_ROOT)/build/gds/ks_xor2_1.gds $(KNIT_ROOT)/build/gds/ks_ppg_1.gds $(KNIT_ROOT)/build/gds/ks_regen_1.gds $(KNIT_ROOT)/build/gds/ks_tapfill_1.gds

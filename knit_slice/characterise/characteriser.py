@@ -48,6 +48,7 @@ class Output:
     function: str
     kind: str
     timings: list = field(default_factory=list)
+    max_capacitance: float = None
 
 
 @dataclass
@@ -129,6 +130,17 @@ def prepare(names, root, cells_folder, extracted, report):
         report(f"{name}: {len(logic.states)} legal states, {len(logic.arcs)} arcs")
         prepared[name] = Prepared(spec, logic, netlist)
     return prepared
+
+
+def check_load_limits(prepared, settings):
+    """Hold each output's own max_capacitance inside its kind's load axis and under its kind's limit."""
+    for name, item in prepared.items():
+        for pin, value in item.spec.max_capacitance.items():
+            kind = item.spec.pins[pin]
+            least, most = settings.loads[kind][0], settings.max_capacitance[kind]
+            if not least < value <= most:
+                raise CharacteriseError(f"{item.spec.path}: max_capacitance of {pin} is {value:g} pF, outside the "
+                                        f"{kind} range above {least:g} pF and up to {most:g} pF")
 
 
 def output_kind(item, output):
@@ -247,6 +259,18 @@ def slowest_side(sides, point, edge, delays):
     return best[0]
 
 
+def one_line(failures):
+    """The first of the failures that run_decks lists a line each, with a count of the others."""
+    lines = failures.splitlines() or [""]
+    more = len(lines) - 1
+    return lines[0] + (f" (and {more} more run{'s' if more > 1 else ''} failed)" if more else "")
+
+
+def portions(copies, size):
+    """The copies in runs of at most size, in order, so that the split does not depend on the machine."""
+    return [copies[start:start + size] for start in range(0, len(copies), size)]
+
+
 def groups(names):
     """One group per cell, so that a deck and its results do not depend on the machine's core count.
 
@@ -296,28 +320,34 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
         simulated = [name for name in names if not spacer(name, cells_folder)]
         extracted = extract(root, simulated, run_dir, jobs, report) if simulated else None
     prepared = prepare(names, root, cells_folder, extracted or root / EXTRACTED, report)
+    check_load_limits(prepared, settings)
     active = [name for name in names if not prepared[name].spec.spacer]
     cell_groups = groups(active)
     partners = {name: prepared[name].logic.partners for name in active}
     netlists = {name: prepared[name].netlist for name in active}
 
-    # Build and run one deck per corner and group for a phase
+    # Build and run the decks of each corner and group for a phase, and gather each group's values again
     def run_phase(phase, title, make_copies):
-        runs, built = {}, []
+        runs, built, gathered = {}, [], {}
         for corner in corners:
             for group in cell_groups:
                 copies = [item for name in group for item in make_copies(name, corner)]
                 if not copies:
                     continue
-                deck = decks.build(f"{phase}_{corner.name}_{'_'.join(group)}", f"{title} of {', '.join(group)} at "
-                                   f"{corner.name}", corner, copies, netlists, partners, settings, SUPPLIES)
-                built.append(deck)
-                runs[deck.name] = (corner, copies)
+                key = f"{phase}_{corner.name}_{'_'.join(group)}"
+                gathered[key] = (corner, copies, {})
+                for part, chunk in enumerate(portions(copies, settings.copies)):
+                    deck = decks.build(f"{key}_{part}", f"{title} of {', '.join(group)} at {corner.name}, part "
+                                       f"{part + 1}", corner, chunk, netlists, partners, settings, SUPPLIES)
+                    built.append(deck)
+                    runs[deck.name] = key
         try:
             values = run_decks(built, run_dir, kit, jobs, report=report) if built else {}
         except SpiceError as error:
-            raise CharacteriseError(f"{title} failed: {error}") from None
-        return {name: (corner, copies, values[name]) for name, (corner, copies) in runs.items()}
+            raise CharacteriseError(f"{title} failed: {one_line(str(error))}") from None
+        for name, key in runs.items():
+            gathered[key][2].update(values[name])
+        return gathered
 
     # Screen every side state, with leakage and pin charge
     screen = run_phase("screen", "screening", lambda name, corner: screen_copies(name, prepared[name], settings))
@@ -328,25 +358,26 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
     for corner, copies, values in screen.values():
         for name in dict.fromkeys(item.cell for item in copies):
             item = prepared[name]
-            sides = choose_sides(name, item, values, settings)
+            sides, alike = choose_sides(name, item, values, settings)
             needed = {}
             for (pin, output), whens in sides.items():
                 arc = next(arc for arc in item.logic.arcs if (arc.pin, arc.output) == (pin, output))
                 for when in whens:
-                    for case in arc.sides[when].cases.values():
+                    for case in arc.sides[alike[(pin, output)][when]].cases.values():
                         needed[case.event] = None
-            chosen[(corner.name, name)] = (sides, list(needed))
+            chosen[(corner.name, name)] = (sides, alike, list(needed))
             report(f"{name} at {corner.name}: {len(needed)} input changes tabled for "
                    f"{sum(len(whens) for whens in sides.values())} side states")
             results[corner.name][name] = static_results(name, item, copies, values, corner, settings)
     tables = run_phase("tables", "tables", lambda name, corner: table_copies(
-        name, prepared[name], chosen[(corner.name, name)][1], settings))
+        name, prepared[name], chosen[(corner.name, name)][2], settings))
 
     # Fill each arc's side states and its default arc
     for corner, copies, values in tables.values():
         for name in dict.fromkeys(item.cell for item in copies):
-            sides, _ = chosen[(corner.name, name)]
-            fill_timings(name, prepared[name], results[corner.name][name], sides, copies, values, corner, settings)
+            sides, alike, _ = chosen[(corner.name, name)]
+            fill_timings(name, prepared[name], results[corner.name][name], sides, alike, copies, values, corner,
+                         settings)
 
     # Add the spacers, which have no devices to simulate
     for corner in corners:
@@ -363,7 +394,8 @@ def characterise(names, corners, root, settings, jobs, run_dir, kit, cells_folde
 
 
 def choose_sides(name, item, values, settings):
-    """The tabled side states of each driven rail and output, from the screening copies' delays.
+    """The tabled side states of each driven rail and output, from the screening copies' delays, and the state
+    whose tables each of them takes.
 
     A complement rail's arc is the same event as its true rail's, so it takes the true rail's choice, and
     its when strings are the same.
@@ -371,7 +403,7 @@ def choose_sides(name, item, values, settings):
     logic = item.logic
     kinds = {output_kind(item, output) for output in logic.outputs}
     points = list(dict.fromkeys((i, j) for kind in sorted(kinds) for i, j, _, _ in settings.screen_points(kind)))
-    chosen = {}
+    chosen, alike = {}, {}
     for arc in logic.arcs:
         driven = logic.rails(arc.pin)[0]
         if arc.pin != driven:
@@ -382,15 +414,44 @@ def choose_sides(name, item, values, settings):
                 delays[case] = [values[decks.delay_name(event_label(name, logic, case.event, point), arc.pin,
                                                         arc.output)] for point in points]
         chosen[(arc.pin, arc.output)] = tabled_sides(arc, delays, settings.within)
+        alike[(arc.pin, arc.output)] = shared_tables(arc, delays, chosen[(arc.pin, arc.output)], settings.same)
     for arc in logic.arcs:
         driven = logic.rails(arc.pin)[0]
         if arc.pin != driven:
             chosen[(arc.pin, arc.output)] = chosen[(driven, arc.output)]
-    return chosen
+            alike[(arc.pin, arc.output)] = alike[(driven, arc.output)]
+    return chosen, alike
 
 
-def fill_timings(name, item, result, sides, copies, values, corner, settings):
-    """Each tabled side state's tables, and the default arc that holds the slowest of them point by point."""
+def shared_tables(arc, delays, whens, share):
+    """The side state whose tables each tabled state takes: the slowest state whose screened delays, edge by edge
+    and point by point, lie within share of its own, or itself.
+
+    Such states differ only in inputs that the arc's path does not see, so one set of tables serves them all.
+    """
+    def profile(when):
+        return {edge: delays[case] for edge, case in arc.sides[when].cases.items()}
+
+    def close(first, second):
+        return set(first) == set(second) and all(
+            abs(a - b) <= share * max(a, b) for edge in first for a, b in zip(first[edge], second[edge]))
+
+    # Rank the states from the slowest, the first of equals first, so that each group's first member is its slowest
+    ranked = sorted(whens, key=lambda when: -sum(sum(values) for values in profile(when).values()))
+    leaders, found = [], {}
+    for when in ranked:
+        mine = profile(when)
+        leader = next((other for other in leaders if close(mine, profile(other))), None)
+        if leader is None:
+            leaders.append(when)
+            leader = when
+        found[when] = leader
+    return found
+
+
+def fill_timings(name, item, result, sides, alike, copies, values, corner, settings):
+    """Each tabled side state's tables, taken from the state it shares them with, and the default arc that holds
+    the slowest of them point by point."""
     logic = item.logic
     by_label = {copy.label: copy for copy in copies}
     size = len(settings.slews)
@@ -401,7 +462,7 @@ def fill_timings(name, item, result, sides, copies, values, corner, settings):
             for when in sides[(timing.pin, output.pin)]:
                 side = arc.sides[when]
                 state = State(when, side.sdf_cond, side.sense)
-                for edge, case in side.cases.items():
+                for edge, case in arc.sides[alike[(timing.pin, output.pin)][when]].cases.items():
                     grid = [[by_label[event_label(name, logic, case.event, (i, j))] for j in range(size)]
                             for i in range(size)]
                     delay = [[values[copy.delay(timing.pin, output.pin)] / decks.NS for copy in row] for row in grid]
@@ -466,7 +527,8 @@ def static_results(name, item, copies, values, corner, settings):
         result.capacitance[pin] = value
 
     for output in logic.outputs:
-        entry = Output(output, item.spec.functions[output], item.spec.pins[output])
+        entry = Output(output, item.spec.functions[output], item.spec.pins[output],
+                       max_capacitance=item.spec.max_capacitance.get(output))
         for arc in logic.arcs:
             if arc.output == output:
                 entry.timings.append(Timing(arc.pin, arc.sense, arc.sides))

@@ -155,6 +155,7 @@ def power_group(pin, tables, energy):
 def output_group(output, settings):
     """An output pin with its limits, each side state's arcs under when, and the default arc of each rail."""
     short = TEMPLATE_KINDS[output.kind]
+    limit = output.max_capacitance if output.max_capacitance is not None else settings.max_capacitance[output.kind]
     delay, energy = f"delay_{short}_5x5", f"energy_{short}_5x5"
     groups = []
     for timing in output.timings:
@@ -166,7 +167,7 @@ def output_group(output, settings):
     return Group("pin", [output.pin], [
         Attribute("direction", "output"),
         Attribute("function", EscapedString(f"({output.function})")),
-        Attribute("max_capacitance", number(settings.max_capacitance[output.kind])),
+        Attribute("max_capacitance", number(limit)),
         Attribute("min_capacitance", number(settings.min_capacitance(output.kind))),
     ], groups)
 

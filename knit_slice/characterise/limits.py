@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .datasheet import DatasheetError, interpolate, read_table
+from .datasheet import DatasheetError, interpolate, read_table, scalar
 
 EDGES = ("rise", "fall")
 
@@ -20,6 +20,7 @@ class Slews:
     loads: list
     values: list
     where: str
+    max_capacitance: float = None
 
     def at(self, slew, load):
         if not (self.slews[0] <= slew <= self.slews[-1] and self.loads[0] <= load <= self.loads[-1]):
@@ -39,6 +40,12 @@ def from_library(library, kinds):
             continue
         for pin in cell.get_groups("pin"):
             output = str(pin.args[0]).strip('"')
+            limit = None
+            if pin.get_groups("timing"):
+                try:
+                    limit = scalar(pin, "max_capacitance", f"{library.path}: {name} pin {output}")
+                except DatasheetError as error:
+                    raise LimitError(str(error)) from None
             for timing in pin.get_groups("timing"):
                 if timing.get("when") is not None:
                     continue
@@ -54,7 +61,7 @@ def from_library(library, kinds):
                     except DatasheetError as error:
                         raise LimitError(str(error)) from None
                     found.append(Slews(kinds[name][related], kinds[name][output], table.indexes[0],
-                                       table.indexes[1], table.values, where))
+                                       table.indexes[1], table.values, where, limit))
     return found
 
 
@@ -73,7 +80,8 @@ def chain(tables, settings, depth, corner):
 
     # Hold each driven output to the chain's start
     for table in driven:
-        slew = table.at(settings.max_transition[table.related_kind], settings.max_capacitance["driven output"])
+        load = table.max_capacitance if table.max_capacitance is not None else settings.max_capacitance["driven output"]
+        slew = table.at(settings.max_transition[table.related_kind], load)
         if slew > start:
             raise LimitError(f"at {corner}, {table.where} gives {slew:.4g} ns at its max_capacitance, above the "
                              f"chain's start of {start:g} ns")

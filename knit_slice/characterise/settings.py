@@ -28,8 +28,10 @@ class Settings:
     start: float
     settle: float
     max_step: float
+    copies: int
     waveform: tuple
     within: float
+    same: float
     chain_start_slew: float
     max_transition: dict
     max_capacitance: dict
@@ -90,6 +92,12 @@ def positive(path, name, value):
     return float(value)
 
 
+def whole(path, name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SettingsError(f"{path}: {name} is not a whole number above 0: {value!r}")
+    return value
+
+
 def table(path, name, data, keys, phrase):
     if not isinstance(data, dict) or set(data) != set(keys):
         raise SettingsError(f"{path}: {name} holds exactly {phrase}")
@@ -139,9 +147,9 @@ def read(path=None):
             raise SettingsError(f"{path}: loads has no axis for a {kind}")
 
     reference = table(path, "reference", data["reference"], ["slew", "load"], "a slew and a load")
-    transient = table(path, "transient", data["transient"], ["start", "settle", "max_step"],
-                      "a start, a settle and a max_step")
-    side_states = table(path, "side_states", data["side_states"], ["within"], "the share within")
+    transient = table(path, "transient", data["transient"], ["start", "settle", "max_step", "copies"],
+                      "a start, a settle, a max_step and copies")
+    side_states = table(path, "side_states", data["side_states"], ["within", "same"], "the shares within and same")
     limits = table(path, "limits", data["limits"], ["chain_start_slew", "max_transition", "max_capacitance"],
                    "a chain_start_slew, a max_transition and a max_capacitance")
     slews = axis(path, "slews", data["slews"])
@@ -151,6 +159,9 @@ def read(path=None):
     within = positive(path, "side_states.within", side_states["within"])
     if within >= 1:
         raise SettingsError(f"{path}: side_states.within is a share below 1, not {within:g}")
+    same = positive(path, "side_states.same", side_states["same"])
+    if same >= within:
+        raise SettingsError(f"{path}: side_states.same {same:g} is not below side_states.within {within:g}")
 
     # Keep the reference point inside every table, where Liberty can be read at it
     if not slews[0] <= reference_slew <= slews[-1]:
@@ -184,8 +195,10 @@ def read(path=None):
         start=positive(path, "transient.start", transient["start"]),
         settle=positive(path, "transient.settle", transient["settle"]),
         max_step=positive(path, "transient.max_step", transient["max_step"]),
+        copies=whole(path, "transient.copies", transient["copies"]),
         waveform=waveform(path, data["waveform"]),
         within=within,
+        same=same,
         chain_start_slew=start,
         max_transition=transitions,
         max_capacitance=capacitances,

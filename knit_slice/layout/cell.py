@@ -7,7 +7,7 @@ from .kit import read_toml
 
 KINDS = ("gate input", "pass input", "pass output", "driven output")
 CLASSES = ("core", "spacer")
-KEYS = {"function", "sites", "class", "pairs", "pins", "functions", "paper_transistors"}
+KEYS = {"function", "sites", "class", "pairs", "pins", "functions", "paper_transistors", "max_capacitance"}
 
 
 class CellError(Exception):
@@ -25,6 +25,7 @@ class Cell:
     path: Path = None
     functions: dict = field(default_factory=dict)
     paper_transistors: int = None
+    max_capacitance: dict = field(default_factory=dict)
 
     @property
     def spacer(self):
@@ -94,9 +95,19 @@ def read(path, name):
     if paper is not None and (isinstance(paper, bool) or not isinstance(paper, int) or paper < 1):
         raise CellError(f"{path}: paper_transistors is a whole number of transistors, not {paper!r}")
 
+    # Check each output's own load limit where one is given
+    limits = data.get("max_capacitance", {})
+    if not isinstance(limits, dict):
+        raise CellError(f"{path}: max_capacitance is not a table of output pins and loads in pF")
+    for pin, value in limits.items():
+        if pin not in outputs:
+            raise CellError(f"{path}: max_capacitance names {pin}, which is not an output under [pins]")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CellError(f"{path}: max_capacitance of {pin} is a load in pF above 0, not {value!r}")
+
     return Cell(
         name, data["function"].strip(), sites, data["class"], [tuple(p) for p in pairs], dict(pins), path,
-        {pin: text.strip() for pin, text in functions.items()}, paper,
+        {pin: text.strip() for pin, text in functions.items()}, paper, {pin: float(v) for pin, v in limits.items()},
     )
 
 

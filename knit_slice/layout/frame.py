@@ -63,6 +63,22 @@ def new_slice(name, sites, pmos=True):
     return layout
 
 
+def shared_width(schematic, names):
+    """The one width, in nm, of the named devices, which share a strip."""
+    widths = {schematic.device(name).w for name in names}
+    if len(widths) != 1:
+        raise FrameError(f"{schematic.path}: {', '.join(names)} share a strip and must share one width")
+    return kit.to_nm(widths.pop() * 1e6)
+
+
+def shared_length(schematic):
+    """The one gate length, in nm, of every device of a slice."""
+    lengths = {device.l for device in schematic.devices}
+    if len(lengths) != 1:
+        raise FrameError(f"{schematic.path}: all devices must share one length")
+    return kit.to_nm(lengths.pop() * 1e6)
+
+
 def metal2_tracks(layout):
     tracks = t()["tracks"]
     pitch, offset = nm(tracks["metal2_pitch"]), nm(tracks["metal2_offset"])

@@ -7,8 +7,11 @@ module ks_block (parity,
  output parity_n;
  input [3:0] x;
 
+ wire high;
+ wire low;
  wire p;
  wire p_n;
+ wire pp0;
  wire s0;
  wire s0_n;
  wire s1;
@@ -30,6 +33,8 @@ module ks_block (parity,
     .A(net3));
  sg13g2_inv_1 false3 (.Y(\x_false[3] ),
     .A(net4));
+ sg13g2_tiehi hold_high (.L_HI(high));
+ sg13g2_tielo hold_low (.L_LO(low));
  sg13g2_buf_1 input1 (.A(x[0]),
     .X(net1));
  sg13g2_buf_1 input2 (.A(x[1]),
@@ -42,10 +47,16 @@ module ks_block (parity,
     .X(parity));
  sg13g2_buf_1 output6 (.A(p_n),
     .X(parity_n));
- ks_xor2_1 \chain/stage0  (.A(net1),
-    .A_N(\x_false[0] ),
-    .B(net2),
-    .B_N(\x_false[1] ),
+ ks_ppg_1 \chain/ppg0  (.A(net2),
+    .A_N(\x_false[1] ),
+    .B(low),
+    .B_N(high),
+    .NEG(net1),
+    .NEG_N(\x_false[0] ),
+    .PP(pp0),
+    .X(high),
+    .X2(low));
+ ks_regen_1 \chain/regen0  (.A(pp0),
     .Y(s0),
     .Y_N(s0_n));
  ks_xor2_1 stage1 (.A(net3),

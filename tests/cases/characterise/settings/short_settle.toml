@@ -15,6 +15,7 @@ points = [[-0.8333, 0.0], [0.8333, 1.0]]
 
 [side_states]
 within = 0.05
+same = 0.01
 
 [limits]
 chain_start_slew = 0.002
@@ -31,3 +32,4 @@ chain_start_slew = 0.002
 start = 0.05
 settle = 0.001
 max_step = 0.005
+copies = 48

@@ -1,0 +1,2 @@
+[wire
+layer = "Metal2"

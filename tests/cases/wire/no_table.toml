@@ -1,0 +1,3 @@
+# no wire table
+[bench]
+name = "x"

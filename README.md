@@ -8,8 +8,30 @@ knit-slice is a library of Regenerative Pass-transistor Logic (RPL) cells for th
 
 | cell | function | sites | transistors |
 | --- | --- | --- | --- |
+| ks_ppg_1 | single-rail Booth partial product, selecting A under X or B under X2 and inverting under NEG | 21 | 17 |
+| ks_regen_1 | single-rail to dual-rail converter with driven outputs | 10 | 10 |
 | ks_tapfill_1 | substrate and well tie with fill, no devices | 2 | 0 |
 | ks_xor2_1 | dual-rail XOR2 and XNOR2 | 8 | 6 |
+
+The pins of ks_ppg_1:
+
+| pin | direction | kind |
+| --- | --- | --- |
+| A, A_N | input | pass input |
+| B, B_N | input | pass input |
+| X | input | gate input |
+| X2 | input | gate input |
+| NEG, NEG_N | input | pass input |
+| PP | output | driven output |
+| VDD, VSS | supply | rails on Metal1 |
+
+The pins of ks_regen_1:
+
+| pin | direction | kind |
+| --- | --- | --- |
+| A | input | gate input |
+| Y, Y_N | output | driven output |
+| VDD, VSS | supply | rails on Metal1 |
 
 The pins of ks_xor2_1:
 
@@ -24,11 +46,17 @@ The pins of ks_xor2_1:
 
 Each cell's `cell.toml` gives its sites, its class, its dual-rail pairs and the kind of each pin, and the tables above are generated from it and the schematic by `knit-slice cells table --readme`. A pass input is wired to the sources and drains of pass devices, so it must be driven by a driven output, or by a pass output within the template's pass depth. ks_xor2_1 gives Y = A xor B, and both of its outputs are restored by the REGEN pair.
 
+ks_ppg_1 is the partial-product generator of a Booth row. It gives PP = NEG xor (X and A, or X2 and B), where A and B are the multiplicand bits x(i) and x(i-1) and X, X2 and NEG the decoded Booth digit, and it relies on X and X2 never being high together. The multiplicand bits and NEG arrive as dual-rail pairs on pass inputs, X and X2 single rail on gate inputs. X and X2 steer A or B and their complements onto an inner pair M and M_N that a REGEN pair restores, and two series pMOS and one nMOS set that pair to zero when both selects are low. The restored pair then steers NEG or NEG_N through a second pass network, which is ks_xor2_1's with its own REGEN pair, and an inverter drives PP. PP is therefore a single-rail driven output that reaches both rails at every corner, and it may drive a long wire or a kit cell. The RPL paper's generator has 10 transistors and this one has 17. `doc/transistor_counts.md` sets each drawn cell's count beside the paper's, and `python tools/transistor_counts.py` regenerates it.
+
+ks_regen_1 turns a single-rail signal into a dual-rail pair. Its input A drives an inverter and one pull-down, the inverter drives the other, a REGEN pair restores the inner pair and an inverter drives each of Y and Y_N. Both outputs are driven outputs, so the cell also ends a pass chain. The REGEN pair latches, so the input has hysteresis. The spec rows `ks_regen_1_swing_input_low` and `ks_regen_1_swing_input_high` state the levels that it reads from either state, and its datasheet prints them.
+
+A driven output that may start a pass chain carries its own `max_capacitance` in `cell.toml`, the load up to which its slew stays within the chain's start. The characteriser writes it into Liberty and the datasheet in place of the kind's limit.
+
 Each LEF pin carries the gate and diffusion areas that it reaches, as the kit's LEF does, for the router's antenna repair.
 
 Each cell has a one-page datasheet in `doc/datasheets/`, with its pin kinds, area, transistor count, delay, slew, energy and leakage at each corner, its full-swing limit and a picture of its layout.
 
-Both rails of a dual-rail pair must switch together. The Verilog model gives x on both outputs for any input state where a pair is not complementary, and signoff is told the same with `legal = "(A ^ A_N) & (B ^ B_N)"`.
+Both rails of a dual-rail pair must switch together. The Verilog model gives x on both outputs for any input state where a pair is not complementary, and signoff is told the same with `legal = "(A ^ A_N) & (B ^ B_N)"`. ks_ppg_1's model also gives x when X and X2 are both high, and its legal expression is `"!(X & X2) & (A ^ A_N) & (B ^ B_N) & (NEG ^ NEG_N)"`.
 
 ## Getting started
 
@@ -68,11 +96,11 @@ The device primitives (sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, contacts, Via1 
 
 ## Characterisation
 
-`knit-slice char` characterises the cells on the netlists that signoff simulates. Each run works in a folder of its own, `build/char/runPID`, named after its process. It first runs `signoff extract signoff/knit_slice.toml` on the named cells into that folder, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run. Two runs in one checkout therefore neither share nor overwrite each other's netlists. Each cell gets one ngspice run per corner to screen its side states and one to take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from one run.
+`knit-slice char` characterises the cells on the netlists that signoff simulates. Each run works in a folder of its own, `build/char/runPID`, named after its process. It first runs `signoff extract signoff/knit_slice.toml` on the named cells into that folder, and then runs ngspice in batch mode with the kit's models and `.spiceinit`, one thread for each run. Two runs in one checkout therefore neither share nor overwrite each other's netlists. Each cell's copies are simulated at each corner in runs that screen its side states and runs that take its tables, and the runs go in parallel up to the cores the process may use. Each transient holds many copies of the cell, each with its own supply, drivers and loads, so a whole set of tables comes from a few runs. A run holds at most the `copies` of the settings' `[transient]` table, 48 today, taken in a fixed order, because a run's time grows faster than its size and the split must not depend on the machine.
 
 The tables follow the kit's Liberty. Delays are taken at 50% of the swing and slews from 20% to 80%. Each input is driven by the edge of the settings' `[waveform]`, a driver-shaped edge scaled so that its 20% to 80% time is the table's slew, and a falling edge is the same shape turned over. The edge is that of a kit sg13g2_inv_1 in a chain of inv_1 stages that each drive two inv_1 inputs, which `python tools/driver_edge.py` prints. In one run of `tests/test_kit_reference.py`, the project's characteriser with this edge gave the kit's own delays and slews of the extracted sg13g2_inv_1 and sg13g2_nand2_1 within 0.4% at the median, where a straight ramp of the same slew gave delays 4% low at the median and down to 13% low. The test holds every run to a band that it states. The Liberty files state the same edge as their `normalized_driver_waveform`, and each input pin names it, so signoff's arcs check drives its own runs with it. Both rails of a dual-rail input pair switch together, and both rails of an output pair carry the same load, as signoff's arcs check simulates them.
 
-Every input change that moves an output is first simulated at the four corners of the table and at its centre. A side state is the state of the cell's other inputs. For each arc and output edge, every side state whose delay comes within 5% of the slowest at one of those five points gets full tables of its own, written under `when` and `sdf_cond` as in the kit's Liberty. Beside them each arc has a default timing group that holds, at every table point, the delay and slew of the slowest of those side states. Each table is 5 by 5, input slew by output load.
+Every input change that moves an output is first simulated at the four corners of the table and at its centre. A side state is the state of the cell's other inputs. For each arc and output edge, every side state whose delay comes within 5% of the slowest at one of those five points gets full tables of its own, written under `when` and `sdf_cond` as in the kit's Liberty. Beside them each arc has a default timing group that holds, at every table point, the delay and slew of the slowest of those side states. Each table is 5 by 5, input slew by output load. Side states whose screened delays all lie within 1% of each other, edge by edge and point by point, differ only in inputs that the arc's path does not see, such as B while X selects A in ks_ppg_1. They share the tables of the slowest of them, which are simulated once and written under each state's own `when`.
 
 Arcs start from both rails of every input pair, so OpenSTA follows the rail that carries the signal. A complement rail's arc is the same input change as its true rail's, timed from its own edge, and its `when` strings leave out the whole pair, so they equal the true rail's. The Liberty function of each output reads every input as its true rail high and its complement low, as in Y = `(A & !A_N) ^ (B & !B_N)`. On every legal state that is the plain function, and under it no rail of a pair can trade places with another pin, so OpenROAD's resizer finds no pins to swap. The characteriser refuses a function under which a rail of a pair could trade places with another pin.
 
@@ -98,7 +126,7 @@ When you press Ctrl-C, or the run gets SIGTERM or SIGHUP, it kills every running
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
-In `make ci` on a clean clone with two cores, `knit-slice char --no-install` took 51.2 s for both cells at the three locked corners before the side states were screened at five points, with a straight ramp and a slew axis to 0.5 ns. On this machine with two cores, `taskset -c 0,1 knit-slice char --no-install` took 58.6 s before and 78.7 s after, and 87 s in the `char-timed` stage of one clean-clone run of `.ci/run` on two cores, whose whole run took 677 s. In the clean-clone run of commit 0f2ad7a on two cores the stage took 62 s and the whole run 476 s. All of it is ks_xor2_1, whose 52 screening copies and 200 table copies per corner make two ngspice runs of about 6.6 s and 31 s to 34 s at each corner, about 0.13 s and 0.16 s a copy, and ks_tapfill_1 has nothing to simulate. The table runs are longer than before because the edge at the 1.0 ns end of the slew axis lasts 2.9 ns. Each CI run prints its own time in the stage `char-timed`.
+One run of `knit-slice char --jobs 8` took 417 s for the four cells at the three locked corners on this machine, with 3,006 s of ngspice time in 85 runs. Nine tenths of it is ks_ppg_1, whose 408 screening copies and 450 to 500 table copies per corner run at about 0.7 s and 0.9 s a copy, against about 0.3 s for a copy of ks_xor2_1. ks_tapfill_1 has nothing to simulate. Each CI run prints its own time in the stage `char-timed`.
 
 The whole library will not fit the plan's 12 minutes at this cost. The table below counts the input changes of each planned cell from its function, five screening copies for each and 25 table copies for each change that a tabled side state needs.
 
@@ -112,17 +140,27 @@ The whole library will not fit the plan's 12 minutes at this cost. The table bel
 | a ks_ccs4_1 slice of four pairs | 16 | 64 | 400 | 1,600 |
 | ks_cmp42_1, ks_cmp42f_1 | 32 | 160 | 992 | 4,000 |
 
-That is 3,246 screening copies per corner, and from about 3,450 table copies, when only the slowest state of each arc and edge is tabled, to 12,950, when every state is. At the measured cost the three locked corners then take from about 24 to 62 minutes on two cores, and the two compressors make up more than half of it. The characterisation is re-planned before the compressors are drawn, and the item stays open in `signoff/pending`.
+That is 3,246 screening copies per corner, and from about 3,450 table copies, when only the slowest state of each arc and edge is tabled, to 12,950, when every state is. The drawn ks_ppg_1 shows what the table leaves out. Its copies cost about twice a copy of ks_xor2_1 in the same run, and every one of its 56 changes came within 5% of the slowest, so that only the shared tables of states within 1% brought its table copies down to 450 to 500 per corner. At such costs the compressors alone would take hours. The characterisation is re-planned before the compressors are drawn, and the item stays open in `signoff/pending`.
 
-## Full swing and the planted fault
+## Full swing, the chained converter and the planted faults
 
-The spec rows `ks_xor2_1_swing` and `ks_xor2_1_swing_150c` hold ks_xor2_1's outputs to full swing over every legal input vector on the extracted netlist, at the slow corner at -40 C and 125 C, and as a stretch row at 150 C. Their bench, `benches/xor_swing.sp`, drives each input rail from a kit sg13g2_inv_1 and loads each output rail with four kit inverter inputs. The limit is in the spec rows of `signoff/knit_slice.toml`, and the datasheet states it from there.
+The spec rows `ks_xor2_1_swing` and `ks_xor2_1_swing_150c` hold ks_xor2_1's outputs to full swing over every legal input vector on the extracted netlist, at the slow corner at -40 C and 125 C, and as a stretch row at 150 C. Their bench, `benches/xor_swing.sp`, drives each input rail from a kit sg13g2_inv_1 and loads each output rail with four kit inverter inputs. The limit is in the spec rows of `signoff/knit_slice.toml`, and the datasheet states it from there. The rows `ks_ppg_1_swing` and `ks_regen_1_swing` do the same for the new cells over their 24 and 2 legal vectors, each with its 150 C stretch row. Their decks, `benches/ks_ppg_1_swing.sp` and `benches/ks_regen_1_swing.sp`, are written by `python tools/swing_deck.py CELL` from the cell's description, schematic and legal expression. Each walks every legal state and then the first again, so that every level is also reached through a transient and not only at the operating point.
 
-The patch `tests/faults/xor_rail_swap.patch` swaps the rails of input A inside ks_xor2_1's schematic and layout alike, and signoff's faults check must see it fail the logic check of ks_xor2_1. Its build command runs the package as `.venv/bin/python -m knit_slice.cli`, because the editable install behind `.venv/bin/knit-slice` would read and write the original tree rather than signoff's copy.
+The chained converter bench, `benches/chained_converter.sp`, carries a partial product from the extracted ks_ppg_1 over 200 um of Metal2 into ks_regen_1, whose pair drives the pass inputs of ks_xor2_1, loaded as in its swing bench. Its spec rows hold the restored levels at the wire's far end and at both pairs to 25 mV of the rails, and the delay from the PPG's input to the XOR2's output to 1.2 ns, at every locked corner. The wire is a ladder of ten pi sections whose resistance and capacitance per um come from the typical values of the kit's Magic extraction rules, the same that signoff extracts with. `python tools/converter_deck.py` writes the deck from `benches/chained_converter.toml` and stops with one line when the wire's layer, width, length or section count is missing, negative or not a number. `tests/test_wire.py` holds the wire to a hand calculation of 88 ohm and 14.65 fF.
+
+Three patches under `tests/faults/` plant faults that signoff's faults check must catch, each in its own `[[fault]]` entry that names its cell.
+
+| patch | what it changes | must fail |
+| --- | --- | --- |
+| `xor_rail_swap.patch` | the rails of input A inside ks_xor2_1's schematic and layout alike | logic of ks_xor2_1 |
+| `ppg_select_swap.patch` | X and X2 inside ks_ppg_1's schematic and layout alike, its Verilog model kept | logic of ks_ppg_1 |
+| `regen_pmos_removed.patch` | the REGEN pMOS that pulls Q_N up, from ks_regen_1's layout only | lvs of ks_regen_1, and in a second entry the row `ks_regen_1_swing` |
+
+Their build commands run the package as `.venv/bin/python -m knit_slice.cli`, because the editable install behind `.venv/bin/knit-slice` would read and write the original tree rather than signoff's copy.
 
 ## The routed block and the kit baseline
 
-`make block` places and routes `flow/block/ks_block.v` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, and signoff's `routed` check runs the kit's DRC and LVS on the result. The block splits four inputs into dual-rail pairs with kit cells, chains their parity through three ks_xor2_1, buffers both output rails into kit cells and holds one ks_tapfill_1, so every row cell of the library sits in OpenROAD rows beside the kit's cells. The flow reads the library's committed LEF and typical Liberty and the GDS under `build/gds/`.
+`make block` places and routes `flow/block/ks_block.v` with OpenROAD-flow-scripts on its ihp-sg13g2 platform, and signoff's `routed` check runs the kit's DRC and LVS on the result. The block splits four inputs into dual-rail pairs with kit cells and forms the parity of the first two in a ks_ppg_1, whose X and B_N are held high and X2 and B low by kit tie cells, so that PP is x[0] xor x[1]. A ks_regen_1 turns PP into a dual-rail pair, two ks_xor2_1 chain the parity through the other inputs, kit cells buffer both output rails, and one ks_tapfill_1 is held in the row, so every row cell of the library sits in OpenROAD rows beside the kit's cells. The flow reads the library's committed LEF and typical Liberty and the GDS under `build/gds/`.
 
 The platform is used where it is installed, and nothing of it is copied or changed. Three settings of the flow are given through its variables.
 
@@ -169,6 +207,9 @@ The flow places and routes with the platform's copy of the kit's files, which is
 | `python tools/import_rules.py` | copies the kit's DRC rule table into `knit_slice/rules.toml`, refusing a table with a needed rule out of range or a repeated key |
 | `python studies/review_cases.py` | the second review's cases on the ks_xor2_1 schematic |
 | `python tools/driver_edge.py` | the characterisation's input edge, from a chain of kit inv_1 stages, printed for `knit_slice/characterise/settings.toml` |
+| `python tools/swing_deck.py CELL ...` | each named cell's swing deck, `benches/CELL_swing.sp`, over every legal state; `--check` compares instead of writing |
+| `python tools/converter_deck.py` | the chained converter deck from its description and the kit's extraction rules; `--check` compares instead of writing |
+| `python tools/transistor_counts.py` | `doc/transistor_counts.md`, each drawn cell's transistors beside the RPL paper's; `--check` compares instead of writing |
 | `python studies/power_check.py` | OpenSTA's internal power of one ks_xor2_1, every pin annotated from an Icarus VCD, against ngspice on the extracted cell |
 
 A build stops with one message that names the file and the problem, and writes nothing, when it meets any of these:
@@ -203,7 +244,7 @@ ks_xor2_1's rising output waits for the other rail to fall, so its delay grows w
 | `knit_slice/` | the package, with the frame numbers in `template.toml`, the kit's rules in `rules.toml`, and `processes.py`, which runs every child process in a session of its own and stops them all on an interrupt |
 | `knit_slice/layout/` | kit paths, the schematic and cell description readers, primitives and the slice frame |
 | `knit_slice/views/` | the GDS, LEF and Verilog views, the staged install, the README tables and the cell build |
-| `knit_slice/spice/` | extraction with `signoff extract`, subcircuit reader, deck writer and measure statements, ngspice runner, measurement parser, gate-level Verilog and SPEF reader, locked corners, the kit models' temperature range and the RC hand check |
+| `knit_slice/spice/` | extraction with `signoff extract`, subcircuit reader, deck writer and measure statements, ngspice runner, measurement parser, gate-level Verilog and SPEF reader, locked corners, the kit models' temperature range, the RC hand check and the wire parasitics from the kit's extraction rules |
 | `knit_slice/characterise/` | arcs and side states, the characterisation decks, Liberty and its table lookup, specify blocks, datasheets, the check of each cell's functions against its Verilog model, and their settings |
 | `cells/NAME/` | each cell's schematic (`NAME.cdl`), placement script (`layout.py`), Verilog function and `cell.toml` |
 | `lef/`, `verilog/` | committed views, generated by `knit-slice cells build`, with specify blocks from `knit-slice char` |
@@ -211,7 +252,9 @@ ks_xor2_1's rising output waits for the other rail to fall, so its delay grows w
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `flow/` | the OpenROAD flow's driver, the track script, the floorplan and fill shared in `common.mk`, and the block's and the baseline's configurations |
 | `benches/`, `studies/` | ngspice decks, and study scripts that hold only their cases and read netlists, write decks and look up Liberty through the package |
+| `tools/` | the rule importer, the driver edge, the writers of the swing and chained converter decks, the transistor count table and the virtual environment's set-up |
 | `doc/comparison.md` | the comparison with the kit, generated by `make baseline` |
+| `doc/transistor_counts.md` | each drawn cell's transistors beside the RPL paper's, generated by `tools/transistor_counts.py` |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted fault patches in `tests/faults/` |
 | `doc/` | the design review table and study reports |
 
