@@ -599,3 +599,8 @@ These came up while ks_ppg_1 and ks_regen_1 were designed, drawn and signed off,
      - With an inverter of one finger, ks_ppg_1's PP reached its 0.15 ns chain start only up to 13 fF at the slow corner and 125 C, from NEG at its 0.6 ns limit, while the 200 um wire and ks_regen_1's input load it with about 17 fF.
      - The output inverter has two fingers, 1.48 um and 2.24 um in all, and the cell is one site wider. PP then keeps within the chain start up to 26 fF at every corner, and its ``max_capacitance`` is 25 fF.
      - ``PP``'s ``max_capacitance`` in ``cells/ks_ppg_1/cell.toml`` and the Liberty files, checked by the chain check of every ``knit-slice char`` run and ``tests/test_limits.py``
+   * - E9
+     - minor
+     - The clean-clone run of ``.ci/run`` of commit 8c649b0 took 2,753 s on two cores, 1,493 s of it in ``char-timed``, which left 14 minutes to the hour.
+     - The characterisation decks keep ngspice's default reltol of 1e-3 instead of 1e-4. On one deck of 48 copies of ks_ppg_1 that took 37 s against 49 s and moved no delay by more than 4e-6 of itself, no slew by more than 2e-4 and no charge by more than 7e-6.
+     - the stage times that every CI run prints; signoff's ``arcs`` and ``rebuilt`` checks

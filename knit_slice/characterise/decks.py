@@ -142,7 +142,9 @@ def build(name, title, corner, copies, netlists, partners, settings, supplies):
     if repeated:
         raise SpiceError(f"deck {name}: copy {', '.join(repeated)} appears twice")
 
-    body = [".option method=gear reltol=1e-4", ""]
+    # Keep ngspice's default reltol, since the 5 ps step already bounds the error: on 48 copies of ks_ppg_1,
+    # 1e-4 took a third longer and moved no delay by more than 4e-6 of itself and no slew by more than 2e-4.
+    body = [".option method=gear reltol=1e-3", ""]
     measures = []
     for index, item in enumerate(copies):
         netlist = netlists[item.cell]

@@ -126,7 +126,7 @@ When you press Ctrl-C, or the run gets SIGTERM or SIGHUP, it kills every running
 
 The run stops with one message, and writes nothing, when a cell's description, legal expression or extracted netlist disagree on a pin, when a netlist is missing or has no subcircuit of the cell, when ngspice fails or stops converging, when a measurement fails or is missing, when a leakage or capacitance is not positive, when the limits do not close over a pass chain, or when a table, datasheet or picture cannot be completed.
 
-One run of `knit-slice char --jobs 8` took 417 s for the four cells at the three locked corners on this machine, with 3,006 s of ngspice time in 85 runs. Nine tenths of it is ks_ppg_1, whose 408 screening copies and 450 to 500 table copies per corner run at about 0.7 s and 0.9 s a copy, against about 0.3 s for a copy of ks_xor2_1. ks_tapfill_1 has nothing to simulate. Each CI run prints its own time in the stage `char-timed`.
+In the clean-clone run of `.ci/run` of commit 8c649b0 on two cores (`taskset -c 0,1`), the stage `char-timed` took 1,493 s of a whole run of 2,753 s, and one run of `knit-slice char --jobs 8` on this machine took 417 s with 3,006 s of ngspice time in 85 runs. Nine tenths of it is ks_ppg_1, whose 408 screening copies and 450 table copies per corner ran at about 0.7 s and 0.9 s a copy, against about 0.3 s for a copy of ks_xor2_1. ks_tapfill_1 has nothing to simulate. Those runs used a reltol of 1e-4. The decks now keep ngspice's default of 1e-3, which ran a deck of 48 copies of ks_ppg_1 in 37 s against 49 s and moved no delay by more than 4e-6 of itself. Each CI run prints its own time in the stage `char-timed`.
 
 The whole library will not fit the plan's 12 minutes at this cost. The table below counts the input changes of each planned cell from its function, five screening copies for each and 25 table copies for each change that a tabled side state needs.
 

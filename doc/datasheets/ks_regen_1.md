@@ -39,7 +39,7 @@ Internal energy is the energy drawn from VDD beyond the cell's static draw and t
 
 | arc | rise delay (ns) | fall delay (ns) | rise slew (ns) | fall slew (ns) | switching energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | 0.07286 | 0.1668 | 0.02986 | 0.02779 | 0.01987 |
+| A to Y | 0.07286 | 0.1668 | 0.02985 | 0.02779 | 0.01987 |
 | A to Y_N | 0.1017 | 0.1513 | 0.02992 | 0.0308 | 0.01987 |
 
 ### slow_1p08V_m40C
