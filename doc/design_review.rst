@@ -339,6 +339,11 @@ These came up while ``make block`` and ``make baseline`` were written and their 
      - The staged install put the Python handlers back before it opened the signal mask. A SIGHUP that a numpy thread took in that moment ran the restored handler, whose exception then tried to end the process by its own signal while the mask still held it, so the build exited with status 1 and a traceback instead of by SIGHUP. ``tests/test_install.py`` failed on this about once in 25 runs.
      - The mask is opened first, and every handler goes back even when one put back earlier runs and raises.
      - ``tests/test_install.py::test_held_signals_opens_the_mask_before_a_restored_handler_runs``, which fails on the old order
+   * - B6
+     - minor
+     - The README held every path within the limits to the tables and the chain start, which is true only with ideal side inputs and capacitor loads (B1, S3).
+     - Narrowed, and said in the pending row.
+     - pending ``plan:study:path_timing``
 
 Findings of the Liberty review
 ------------------------------

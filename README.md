@@ -104,7 +104,9 @@ Every input change that moves an output is first simulated at the four corners o
 
 Arcs start from both rails of every input pair, so OpenSTA follows the rail that carries the signal. A complement rail's arc is the same input change as its true rail's, timed from its own edge, and its `when` strings leave out the whole pair, so they equal the true rail's. The Liberty function of each output reads every input as its true rail high and its complement low, as in Y = `(A & !A_N) ^ (B & !B_N)`. On every legal state that is the plain function, and under it no rail of a pair can trade places with another pin, so OpenROAD's resizer finds no pins to swap. The characteriser refuses a function under which a rail of a pair could trade places with another pin.
 
-Every input pin carries a `max_transition` and every output a `max_capacitance` and a `min_capacitance`, and the library gives the tightest of each as its default. The limits are chosen so that no path that meets them leaves a table. A pass chain starts from a driven output at its `max_capacitance`, whose slew is at most the settings' chain start, and each pass stage at its `max_capacitance` makes the slew longer. After the template's pass depth of stages the slew must still meet the gate inputs' `max_transition`, and every slew before it the pass inputs'. `knit-slice char` follows that chain through each library it writes and stops when the chain does not close, and `tests/test_limits.py` follows it through the committed files. The pass outputs' `max_capacitance` closes this chain and is not yet the chain bench's, which will also give each pass output its `max_fanout`.
+Every input pin carries a `max_transition` and every output a `max_capacitance` and a `min_capacitance`, and the library gives the tightest of each as its default. The limits are chosen so that no path that meets them leaves a table while its loads are capacitors. A pass chain starts from a driven output with capacitors up to its `max_capacitance`, whose slew is then at most the settings' chain start, and each pass stage at its `max_capacitance` makes the slew longer. After the template's pass depth of stages the slew must still meet the gate inputs' `max_transition`, and every slew before it the pass inputs'. `knit-slice char` follows that chain through each library it writes and stops when the chain does not close, and `tests/test_limits.py` follows it through the committed files. The pass outputs' `max_capacitance` closes this chain and is not yet the chain bench's, which will also give each pass output its `max_fanout`.
+
+The tables hold every other input of an arc at an ideal source, and a pass input's capacitance is taken with the cell's outputs at the reference load. A pass input held by a real driver therefore makes an arc from another input slower than its table, 1.33 times at the point of run C1 in the comparison with the kit (design review B1). A pass input whose outputs carry more load draws more than its Liberty capacitance (design review S3). Until the chain bench sets the pass outputs' limits, OpenSTA can be low on such paths, and a driven output within its `max_capacitance` can have a slew longer than the chain start.
 
 The same runs give the other figures of the library.
 
